@@ -1,0 +1,34 @@
+# =============================================================================
+# Makefile: builds, benches and checks of divshare
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer
+BUILT    := $(wildcard $(CELLS:%=xschem/%.sch))
+NETLISTS := $(BUILT:xschem/%.sch=build/netlist/%.spice)
+
+.PHONY: all netlists rtl test signoff clean
+
+all: netlists rtl
+
+# -----------------------------------------------------------------------------
+# Netlists from the schematics
+# -----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable home with a .xschem folder, and exits 0 on some failures
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist build/home/.xschem
+	@rm -f $@
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
+	  || { echo "netlist of $* failed, see build/netlist/$*.log"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
