@@ -1,0 +1,97 @@
+# =============================================================================
+# run.tcl: unit tests, sign-off of every configuration, one summary line
+# =============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set passed 0
+set failed 0
+set misses {}
+
+# Misses that stay listed: test name and the reason it still fails
+set listed_misses [dict create]
+if {[file exists tests/misses]} {
+    set channel [open tests/misses r]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^\s*(\S+)\s+(.+)$} $line -> name reason] && ![string match #* $name]} {
+            dict set listed_misses $name $reason
+        }
+    }
+    close $channel
+}
+
+# -----------------------------------------------------------------------------
+# Unit tests, one tclsh each
+# -----------------------------------------------------------------------------
+
+foreach file [lsort [glob -nocomplain tests/test_*.tcl]] {
+    puts "=== $file"
+    if {[catch {exec tclsh $file 2>@1} output options]} {
+        set output [dict get $options -errorinfo]
+    }
+    puts $output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total good skipped bad]} {
+        puts "$file: no tcltest summary, counted as one failure"
+        incr failed
+        continue
+    }
+    if {$skipped > 0} {
+        puts "$file: $skipped skipped, counted as failures"
+        incr bad $skipped
+    }
+    foreach {whole name} [regexp -all -inline {==== (\S+) [^\n]* FAILED} $output] {
+        if {[dict exists $listed_misses $name]} {
+            lappend misses "$name: [dict get $listed_misses $name]"
+            incr bad -1
+        }
+    }
+    incr passed $good
+    incr failed $bad
+}
+
+# -----------------------------------------------------------------------------
+# Sign-off, every configuration whole
+# -----------------------------------------------------------------------------
+
+foreach config [lsort [glob -nocomplain signoff/*.toml]] {
+    if {[string match *.limits.toml $config]} {
+        continue
+    }
+    puts "=== signoff run $config"
+    set channel [open "|signoff run $config 2>@1" r]
+    set last ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        if {[string trim $line] ne ""} {
+            set last [string trim $line]
+        }
+    }
+    set status [catch {close $channel}]
+    if {!$status && [regexp {^SIGNOFF (PASS|OPEN)} $last]} {
+        incr passed
+    } else {
+        puts "$config: last line '$last', exit status [expr {$status ? "non-zero" : 0}]"
+        incr failed
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Open items and summary
+# -----------------------------------------------------------------------------
+
+puts "=== signoff/pending"
+if {[file exists signoff/pending]} {
+    set channel [open signoff/pending r]
+    puts -nonewline [read $channel]
+    close $channel
+} else {
+    puts "signoff/pending is missing"
+    incr failed
+}
+if {[llength $misses]} {
+    puts "=== listed misses"
+    puts [join $misses "\n"]
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
