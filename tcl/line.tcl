@@ -1,0 +1,123 @@
+# =============================================================================
+# line.tcl: whole-chain line figures from the line bench waveforms
+# =============================================================================
+
+namespace eval line {
+    # one row a line, in the order the bench runs them: label and CMS order
+    variable modes {{o8g64 8} {o2g16 2} {o4g16 4}}
+
+    # ADC load settled: within a tenth of the 2 mV CMS limit
+    variable adc_tolerance 0.2e-3
+
+    # CMS error limit that a complete line must meet
+    variable cms_limit 2e-3
+
+    # buffer output after the strobe, once it has settled unloaded
+    variable final_delay 0.9e-6
+}
+
+# Sampling instants: a bus switch opening while the track switch is closed
+proc line::holds {table level from to} {
+    set found {}
+    foreach gate {v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)} {
+        foreach time [measure::edges $table $gate $level fall $from $to] {
+            if {[measure::at $table v(xdut.xcms.s0) $time] > $level} {
+                lappend found $time
+            }
+        }
+    }
+    return [lsort -real $found]
+}
+
+# Figures of one line between its busy edges
+proc line::one {table label order start strobe level} {
+    variable adc_tolerance
+    variable cms_limit
+    variable final_delay
+
+    set holds [holds $table $level $start $strobe]
+    if {[llength $holds] != 2 * $order} {
+        error "$label: [llength $holds] sampling instants, not [expr {2 * $order}]"
+    }
+    set reset {}
+    set signal {}
+    foreach time [lrange $holds 0 $order-1] {
+        lappend reset [measure::at $table v(xdut.aout) $time]
+    }
+    foreach time [lrange $holds $order end] {
+        lappend signal [measure::at $table v(xdut.aout) $time]
+    }
+    set expected [measure::cms_expected $reset $signal]
+    set result [expr {[measure::at $table v(xdut.x) $strobe] - [measure::at $table v(xdut.vcm) $strobe]}]
+    set error [expr {abs($result - $expected)}]
+
+    # ADC load: held value against the buffer output once settled
+    set final [measure::at $table v(out) [expr {$strobe + $final_delay}]]
+    set held [measure::at $table v(adc) [expr {$strobe + 40e-9}]]
+    set settled $start
+    foreach time [dict get $table [dict get $table _scale]] value [dict get $table v(adc)] {
+        if {$time >= $start && $time <= $strobe && abs($value - $final) > $adc_tolerance} {
+            set settled $time
+        }
+    }
+
+    # buffer gain over the subtraction step
+    set before [expr {[lindex $holds end] + 100e-9}]
+    set step_in [expr {[measure::at $table v(xdut.x) $strobe] - [measure::at $table v(xdut.x) $before]}]
+    set step_out [expr {[measure::at $table v(out) $strobe] - [measure::at $table v(out) $before]}]
+
+    # column source headroom while the reset samples are taken
+    set headroom Inf
+    foreach time [lrange $holds 0 $order-1] {
+        set headroom [expr {min($headroom, [measure::at $table v(vddh) $time] - [measure::at $table v(col) $time])}]
+    }
+
+    set complete [expr {abs($held - $final) <= $adc_tolerance && $error <= $cms_limit}]
+    return [dict create label $label expected $expected result $result error $error \
+        time [expr {$strobe - $start}] settled [expr {$settled - $start}] \
+        adc_error [expr {$held - $final}] complete $complete \
+        buffer_gain [expr {abs($step_in) > 1e-3 ? $step_out / $step_in : "none"}] \
+        headroom $headroom reset $reset signal $signal]
+}
+
+proc line::analyse {table} {
+    variable modes
+    set level [expr {0.5 * [measure::at $table v(vddh) [lindex [dict get $table [dict get $table _scale]] end]]}]
+    set starts [measure::edges $table v(busy) 0.5 rise]
+    set ends [measure::edges $table v(sample) 0.5 fall]
+    if {[llength $starts] != [llength $modes] || [llength $ends] != [llength $modes]} {
+        error "[llength $starts] line starts and [llength $ends] strobes, not [llength $modes] of each"
+    }
+    set results {}
+    foreach mode $modes start $starts strobe $ends {
+        lassign $mode label order
+        if {$strobe <= $start} {
+            error "$label: strobe at $strobe before the line starts at $start"
+        }
+        lappend results [one $table $label $order $start $strobe $level]
+    }
+    return $results
+}
+
+# A line that is not complete gets no time: the bench says why instead
+proc line::report {results} {
+    set headroom Inf
+    foreach result $results {
+        set label [dict get $result label]
+        measure::figure error_${label}_mv [expr {1e3 * [dict get $result error]}]
+        measure::figure expected_${label}_mv [expr {1e3 * [dict get $result expected]}]
+        measure::figure adc_error_${label}_mv [expr {1e3 * [dict get $result adc_error]}]
+        measure::figure adc_settled_${label}_us [expr {1e6 * [dict get $result settled]}]
+        if {[dict get $result complete]} {
+            measure::figure time_${label}_us [expr {1e6 * [dict get $result time]}]
+        } else {
+            puts "line $label not complete at the strobe: CMS error [format %.3f [expr {1e3 * [dict get $result error]}]] mV, ADC load [format %.3f [expr {1e3 * [dict get $result adc_error]}]] mV from its final value; no line time"
+        }
+        set headroom [expr {min($headroom, [dict get $result headroom])}]
+    }
+    set gain [dict get [lindex $results 0] buffer_gain]
+    if {$gain ne "none"} {
+        measure::figure buffer_gain $gain
+    }
+    measure::figure col_headroom_v $headroom
+}
