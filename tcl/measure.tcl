@@ -269,6 +269,27 @@ proc measure::cms_transfer {frequency order spacing gap} {
     return [expr {$real ** 2 + $imaginary ** 2}]
 }
 
+# Mean of |H(f)|^2 over frequency: the sum of the squared weights
+proc measure::cms_mean_square {order} {
+    return [expr {2.0 / $order}]
+}
+
+# Plain rms of a one-sided density over its band, by the trapezoid rule
+proc measure::band_noise {frequencies densities} {
+    if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 2} {
+        error "noise integration needs matching frequency and density lists"
+    }
+    set total 0.0
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            d0 [lrange $densities 0 end-1] d1 [lrange $densities 1 end] {
+        if {$f1 <= $f0} {
+            error "noise frequencies are not rising at $f1 Hz"
+        }
+        set total [expr {$total + 0.5 * ($d0 ** 2 + $d1 ** 2) * ($f1 - $f0)}]
+    }
+    return [expr {sqrt($total)}]
+}
+
 # Output noise in V rms of a one-sided density (V/sqrt(Hz)) through the CMS
 # transfer function, by the trapezoid rule over the tabulated frequencies
 proc measure::cms_noise {frequencies densities order spacing gap} {

@@ -1,0 +1,110 @@
+# =============================================================================
+# noise.tcl: CMS-weighted noise referred to the column input
+# =============================================================================
+
+namespace eval noise {
+    # order-8 gain-64 line: 68-cycle slots, 80-cycle transfer window, 20 ns cycle
+    variable order   8
+    variable spacing 1.36e-6
+    variable gap     2.96e-6
+
+    # holder capacitance and the kT/C terms at the network output: both
+    # averages (one kT/C each, sampling and sharing together), the output
+    # node reset and the ADC sampling load
+    variable capacitance 1e-12
+    variable kt_c_terms  4
+
+    # blocks by instance path, first match wins
+    variable blocks {
+        pixel_uv      {onoise_*xpixel.*}
+        col_source_uv {onoise_*xdut.xsource.*}
+        col_amp_uv    {onoise_*xdut.xamp.*}
+        bias_tree_uv  {onoise_*xdut.xbias.*}
+    }
+}
+
+# Device columns: every onoise column that is not a part of another
+proc noise::devices {table} {
+    set names [lsearch -all -inline -glob [dict keys $table] onoise_*]
+    set names [lsearch -all -inline -not -exact $names onoise_spectrum]
+    set devices {}
+    foreach name $names {
+        set part 0
+        foreach other $names {
+            if {$other ne $name && [string match "${other}_*" $name]} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            lappend devices $name
+        }
+    }
+    return $devices
+}
+
+# Weighted rms output of one column. The low and middle bands take the
+# transfer function point by point; above them it swings faster than any
+# sensible grid, so the high band takes its mean over frequency.
+proc noise::weighted {low middle high column} {
+    variable order
+    variable spacing
+    variable gap
+    set total 0.0
+    foreach table [list $low $middle] {
+        set rms [measure::cms_noise [dict get $table frequency] [measure::column $table $column] $order $spacing $gap]
+        set total [expr {$total + $rms ** 2}]
+    }
+    set rms [measure::band_noise [dict get $high frequency] [measure::column $high $column]]
+    return [expr {sqrt($total + [measure::cms_mean_square $order] * $rms ** 2)}]
+}
+
+# Input-referred figures in uV rms
+proc noise::referred {low middle high gain kelvin} {
+    variable blocks
+    variable capacitance
+    variable kt_c_terms
+    if {$gain <= 1} {
+        error "column gain $gain is not an amplifier's"
+    }
+    set previous 0
+    foreach table [list $low $middle $high] {
+        if {[dict get $table _scale] ne "frequency"} {
+            error "noise tables must have frequency as their scale"
+        }
+        set bottom [lindex [dict get $table frequency] 0]
+        if {$bottom < $previous} {
+            error "the frequency bands overlap ($bottom Hz below $previous Hz)"
+        }
+        set previous [lindex [dict get $table frequency] end]
+    }
+    set total [weighted $low $middle $high onoise_spectrum]
+    set kt_c [expr {sqrt($kt_c_terms * 1.380649e-23 * $kelvin / $capacitance)}]
+
+    set result [dict create]
+    dict set result input_uv [expr {1e6 * sqrt($total ** 2 + $kt_c ** 2) / $gain}]
+    dict set result transistor_uv [expr {1e6 * $total / $gain}]
+    dict set result kt_c_uv [expr {1e6 * $kt_c / $gain}]
+
+    # contributions by block, in quadrature
+    set sums [dict create]
+    foreach {name pattern} $blocks {
+        dict set sums $name 0.0
+    }
+    dict set sums other_uv 0.0
+    foreach device [devices $low] {
+        set power [expr {[weighted $low $middle $high $device] ** 2}]
+        set block other_uv
+        foreach {name pattern} $blocks {
+            if {[string match -nocase $pattern $device]} {
+                set block $name
+                break
+            }
+        }
+        dict set sums $block [expr {[dict get $sums $block] + $power}]
+    }
+    dict for {name power} $sums {
+        dict set result $name [expr {1e6 * sqrt($power) / $gain}]
+    }
+    return $result
+}

@@ -1,0 +1,87 @@
+# =============================================================================
+# test_noise.tcl: CMS-weighted noise from synthetic densities
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl measure.tcl]
+source [file join $here .. tcl noise.tcl]
+
+# A table of white densities: pixel device 3 uV/rtHz, amplifier device
+# 4 uV/rtHz, each with a thermal part column that must not count twice
+proc band {name frequencies {pixel 3e-6} {amplifier 4e-6}} {
+    set path [makeFile {} $name]
+    set channel [open $path w]
+    puts $channel "frequency onoise_spectrum onoise_n.xpixel.xm1.nsg13_hv_pmos onoise_n.xpixel.xm1.nsg13_hv_pmos_thermal onoise_n.xdut.xamp.xm3.nsg13_lv_pmos"
+    set total [expr {sqrt($pixel ** 2 + $amplifier ** 2)}]
+    foreach f $frequencies {
+        puts $channel [format "%.6e %.6e %.6e %.6e %.6e" $f $total $pixel $pixel $amplifier]
+    }
+    close $channel
+    return [measure::read_table $path]
+}
+
+proc grid {from to count} {
+    set points {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend points [expr {$from + ($to - $from) * $i / ($count - 1.0)}]
+    }
+    return $points
+}
+
+proc bands {args} {
+    list [band low.txt [grid 1 10e3 200] {*}$args] [band middle.txt [grid 10e3 2e6 1991] {*}$args] \
+        [band high.txt [grid 2e6 2e9 2000] {*}$args]
+}
+
+proc near {value expected relative} {
+    expr {abs($value - $expected) <= $relative * abs($expected)}
+}
+
+# White noise: the CMS mean square is 2/8 over nearly all of the 2 GHz span
+set white [expr {5e-6 * sqrt(0.25 * 2e9)}]
+
+test noise-white {white output noise through order-8 CMS, referred by gain 64} -body {
+    set result [noise::referred {*}[bands] 64 300]
+    near [dict get $result transistor_uv] [expr {1e6 * $::white / 64}] 0.01
+} -result 1
+
+test noise-gain {twice the gain halves the input-referred figure} -body {
+    set a [dict get [noise::referred {*}[bands] 64 300] transistor_uv]
+    set b [dict get [noise::referred {*}[bands] 128 300] transistor_uv]
+    near [expr {$a / $b}] 2.0 1e-9
+} -result 1
+
+test noise-blocks {contributions by block, without the part columns} -body {
+    set result [noise::referred {*}[bands] 64 300]
+    list [near [expr {[dict get $result pixel_uv] / [dict get $result col_amp_uv]}] 0.75 1e-6] \
+        [near [dict get $result other_uv] 0 1e-9]
+} -result {1 1}
+
+test noise-blocks-swapped {the larger device is the larger contribution either way} -body {
+    set result [noise::referred {*}[bands 4e-6 3e-6] 64 300]
+    near [expr {[dict get $result pixel_uv] / [dict get $result col_amp_uv]}] [expr {4.0 / 3}] 1e-6
+} -result 1
+
+test noise-kt-c {four kT/C terms of 1 pF at 300 K, referred by gain 64} -body {
+    set result [noise::referred {*}[bands] 64 300]
+    near [dict get $result kt_c_uv] [expr {1e6 * sqrt(4 * 1.380649e-23 * 300 / 1e-12) / 64}] 1e-9
+} -result 1
+
+test noise-total {the figure adds kT/C in quadrature} -body {
+    set result [noise::referred {*}[bands] 64 300]
+    near [dict get $result input_uv] [expr {hypot([dict get $result transistor_uv], [dict get $result kt_c_uv])}] 1e-9
+} -result 1
+
+test noise-overlap {overlapping bands fail} -body {
+    noise::referred [band low.txt [grid 1 20e3 20]] [band middle.txt [grid 10e3 2e6 200]] \
+        [band high.txt [grid 2e6 2e9 20]] 64 300
+} -returnCodes error -match glob -result {*overlap*}
+
+test noise-gain-bad {a gain of one or less fails} -body {
+    noise::referred {*}[bands] 0.9 300
+} -returnCodes error -match glob -result {*not an amplifier's}
+
+cleanupTests
