@@ -11,7 +11,7 @@ CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buff
 BUILT    := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(BUILT:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl test line clean
 
 all: netlists rtl
 
@@ -29,6 +29,31 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
 	  || { echo "netlist of $* failed, see build/netlist/$*.log"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Main job and tests
+# -----------------------------------------------------------------------------
+
+CORNER ?= tt
+KIT    ?= ihp-sg13g2
+
+line:
+	tclsh tcl/main.tcl --corner $(CORNER) --kit $(KIT)
+
+test: all
+	tclsh tests/run.tcl
+
+# -----------------------------------------------------------------------------
+# Sequencer for d_cosim
+# -----------------------------------------------------------------------------
+
+RTL := rtl/cms_sequencer.sv rtl/cms_sequencer_cosim.sv
+
+rtl: build/rtl/cms_sequencer.vvp
+
+build/rtl/cms_sequencer.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s cms_sequencer_cosim -o $@ $(RTL)
 
 clean:
 	rm -rf build
