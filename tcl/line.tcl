@@ -80,8 +80,10 @@ proc line::one {table label order start strobe level} {
         headroom $headroom reset $reset signal $signal]
 }
 
-proc line::analyse {table} {
-    variable modes
+proc line::analyse {table {modes {}}} {
+    if {$modes eq ""} {
+        set modes $line::modes
+    }
     set level [expr {0.5 * [measure::at $table v(vddh) [lindex [dict get $table [dict get $table _scale]] end]]}]
     set starts [measure::edges $table v(busy) 0.5 rise]
     set ends [measure::edges $table v(sample) 0.5 fall]
