@@ -47,12 +47,6 @@ proc compose {part folder} {
     return $deck
 }
 
-# Lines of a log that make its results worthless
-proc failed {log} {
-    regexp -line -nocase {^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*mismatched.*)$} $log match
-    return [expr {[info exists match] ? [string trim $match] : ""}]
-}
-
 set folder $env(SIGNOFF_DIR)
 cd $folder
 set running {}
@@ -60,6 +54,15 @@ foreach {part modes} $parts {
     set deck [compose $part $folder]
     set pipe [open "|ngspice -b $deck 2>@1" r]
     dict set running $part [list $pipe $modes]
+}
+
+# A failed part stops the other, so that nothing runs on unwatched
+proc stop {message} {
+    global running
+    dict for {part entry} $running {
+        catch {exec kill {*}[pid [lindex $entry 0]]}
+    }
+    measure::fail $message
 }
 
 set figures {}
@@ -71,17 +74,17 @@ foreach {part entry} $running {
     set channel [open [file join $folder $part.log] w]
     puts $channel $log
     close $channel
-    if {$status || [set reason [failed $log]] ne ""} {
-        puts stderr "line bench: ngspice failed in $part: [expr {$status ? "exit status non-zero" : $reason}]; see $part.log"
-        exit 1
+    if {$status || [set reason [line::ngspice_error $log]] ne ""} {
+        stop "line bench: ngspice failed in $part: [expr {$status ? "exit status non-zero" : $reason}]; see $part.log"
     }
     regexp -line {^power_mw\s*=\s*(\S+)} $log -> power
     if {[catch {
         set table [measure::read_table [file join $folder $part.txt]]
         lappend figures {*}[line::analyse $table $modes]
     } message]} {
-        measure::fail "line bench, $part: $message"
+        stop "line bench, $part: $message"
     }
+    dict unset running $part
 }
 if {![string is double -strict $power] || $power eq ""} {
     measure::fail "line bench: the order-8 part printed no power"

@@ -7,11 +7,13 @@ divshare line bench, order 2 and order 4 at gain 16, from power-up
 .include line_chain.sp
 
 * -----------------------------------------------------------------------------
-* Schedule: starts, first cycles, and staircase steps three cycles into each slot
+* Schedule: starts, first cycles, and staircase steps three cycles into each
+* slot. The first line starts 3.5 us after power-up, when the column line has
+* charged.
 * -----------------------------------------------------------------------------
 
-.param start2  = 1.505u
-.param start4  = 9.005u
+.param start2  = 4.005u
+.param start4  = 11.505u
 .param zero2   = {start2 + 35n}
 .param zero4   = {start4 + 35n}
 .param reset2  = {zero2 + 93*cycle}
@@ -21,15 +23,15 @@ divshare line bench, order 2 and order 4 at gain 16, from power-up
 
 * staircase volts per 17 mV at the amplifier output, transfer current
 .param unit = -48m
-.param itx  = 120p
+.param itx  = 155p
 
 vstart start_source 0 pwl(0 0
 + {start2} 0 {start2+0.2n} {vdd} {start2+20n} {vdd} {start2+20.2n} 0
 + {start4} 0 {start4+0.2n} {vdd} {start4+20n} {vdd} {start4+20.2n} 0)
 rstart start_source start 50
-vord1  ord1_source 0 pwl(0 0 8.5u 0 8.502u {vdd})
+vord1  ord1_source 0 pwl(0 0 11u 0 11.002u {vdd})
 rord1  ord1_source ord1 50
-vord0  ord0_source 0 pwl(0 0 0.5u {vdd} 8.5u {vdd} 8.502u 0)
+vord0  ord0_source 0 pwl(0 0 0.5u {vdd} 11u {vdd} 11.002u 0)
 rord0  ord0_source ord0 50
 rgain  g64 0 50
 vtx    tx_amplitude 0 {itx}
@@ -52,8 +54,8 @@ set wr_singlescale
 set wr_vecnames
 save v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm)
 + v(xdut.xcms.s0) v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)
-tran 4n 18.3u
-linearize 2n
+tran 4n 20.8u
+linearize
 wrdata line_g16.txt v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm)
 + v(xdut.xcms.s0) v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)
 .endc

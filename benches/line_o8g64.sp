@@ -7,17 +7,19 @@ divshare line bench, order 8 at gain 64, from power-up
 .include line_chain.sp
 
 * -----------------------------------------------------------------------------
-* Schedule: start, first cycle, and staircase steps three cycles into each slot
+* Schedule: start, first cycle, and staircase steps three cycles into each slot.
+* The line starts 3.5 us after power-up: the 5 uA column source needs about
+* 2.5 us to charge the line and Cin to their level.
 * -----------------------------------------------------------------------------
 
-.param start  = 1.505u
+.param start  = 4.005u
 .param zero   = {start + 35n}
 .param reset  = {zero + 133*cycle}
 .param signal = {zero + 757*cycle}
 
 * staircase volts per 17 mV at the amplifier output, transfer current
 .param unit = -12m
-.param itx  = 30p
+.param itx  = 38p
 
 vstart start_source 0 pwl(0 0 {start} 0 {start+0.2n} {vdd} {start+20n} {vdd} {start+20.2n} 0)
 rstart start_source start 50
@@ -52,17 +54,17 @@ set wr_vecnames
 save v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm)
 + v(xdut.xcms.s0) v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)
 + v(vdd_source) v(vddh_source) i(vdd) i(vddh)
-tran 4n 29.8u
+tran 4n 32.3u
 
 * power over the line (zero to zero + 1358 cycles), both supplies, bias current included
 let pcore = -v(vdd_source) * i(vdd)
 let ppixel = -v(vddh_source) * i(vddh)
-meas tran pvdd  avg pcore  from=1.54u to=28.7u
-meas tran pvddh avg ppixel from=1.54u to=28.7u
+meas tran pvdd  avg pcore  from=4.04u to=31.2u
+meas tran pvddh avg ppixel from=4.04u to=31.2u
 let power = (pvdd + pvddh) * 1000
 echo "power_mw = $&power"
 
-linearize 2n
+linearize
 wrdata line_o8g64.txt v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm)
 + v(xdut.xcms.s0) v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)
 .endc

@@ -4,12 +4,13 @@ divshare linearity bench: stepped DC sweep of the sense node at gain 16, cms_net
 .include ../spice/cms_path.sp
 
 * -----------------------------------------------------------------------------
-* Sweep plan: autozero at the reset level, then 16 steps of 1 mV down
+* Sweep plan: autozero at the reset level once the column line has charged,
+* then 16 steps of 1 mV down
 * -----------------------------------------------------------------------------
 
-.param release = 3u
-.param first   = 3.6u
-.param dwell   = 0.4u
+.param release = 6u
+.param first   = 7u
+.param dwell   = 1.2u
 .param reset_level = 0.95
 .param step_size   = 1m
 
@@ -75,8 +76,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fd) v(out) v(xdut.aout)
-tran 1n {first+16*dwell}
-linearize 2n
+tran 2n 26.2u
+linearize
 wrdata linearity_wave.txt v(fd) v(out) v(xdut.aout)
 .endc
 .end

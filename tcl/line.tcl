@@ -16,6 +16,14 @@ namespace eval line {
     variable final_delay 0.9e-6
 }
 
+# The first line of an ngspice log that makes its results worthless, or ""
+proc line::ngspice_error {log} {
+    if {[regexp -line -nocase {^\s*(error\y.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*mismatched.*)$} $log match]} {
+        return [string trim $match]
+    }
+    return ""
+}
+
 # Sampling instants: a bus switch opening while the track switch is closed
 proc line::holds {table level from to} {
     set found {}
@@ -51,9 +59,10 @@ proc line::one {table label order start strobe level} {
     set result [expr {[measure::at $table v(xdut.x) $strobe] - [measure::at $table v(xdut.vcm) $strobe]}]
     set error [expr {abs($result - $expected)}]
 
-    # ADC load: held value against the buffer output once settled
+    # ADC load at the strobe, before its switch opens and injects, against
+    # the buffer output once settled
     set final [measure::at $table v(out) [expr {$strobe + $final_delay}]]
-    set held [measure::at $table v(adc) [expr {$strobe + 40e-9}]]
+    set held [measure::at $table v(adc) $strobe]
     set settled $start
     foreach time [dict get $table [dict get $table _scale]] value [dict get $table v(adc)] {
         if {$time >= $start && $time <= $strobe && abs($value - $final) > $adc_tolerance} {

@@ -1,0 +1,90 @@
+===============
+Design failures
+===============
+
+Each failure met while building the first chain is listed with its cause and the fix, or
+marked open where no fix has landed. Figures are from schematic simulations at the corner named.
+
+1. Column amplifier
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - pMOS-side gain booster gave 1 to 3 dB
+     - its nMOS input pair's output sat below its tail
+     - nMOS source followers shift the booster inputs down
+   * - nMOS-side booster pMOS pair near triode (VSD 0.13 V)
+     - body effect too small to raise VSG
+     - the pair's well is tied to VDD
+   * - -186 deg loop phase at crossover
+     - long-L booster and cascode devices put a pole on the fold node
+     - short cascodes and small booster inputs
+   * - slow 0.3 mV tail on VREF at gain 64
+     - the parked feedback units were parked on VREF and kicked it
+     - the parked units sit on VSS
+   * - 41 deg phase margin in autozero with the bus-only load
+     - unity feedback with the lightest load
+     - a 28 Cu compensation capacitor on OUT during autozero, grounded while amplifying
+   * - 36 deg phase margin at gain 16, ss_cold
+     - weak transmission gates near 0.5 V in the feedback path
+     - wider feedback and gain-select gates
+   * - operating point failed to converge
+     - the compensation capacitor's node floated while amplifying
+     - it is grounded through a switch on the inverted autozero phase
+   * - summing-node drift of -229 uV/us at tt and -745 uV/us at ff_hot
+     - gate tunnelling of the thin-oxide input pair, 10 to 30 times the 0.5 pA budget
+     - open
+   * - settle16 of 660 to 890 ns
+     - the settle bench drove the input through 20 kOhm and the 2 pF line, so it timed the
+       line's charging and not the amplifier
+     - the settle bench drives the line through 50 Ohm with a 1 ns edge (219 ns at tt)
+   * - VOREF and VCM 1.5 to 5.6 mV off 200 ns after a 1 pF kick
+     - the 5 uA reference followers can sink or source only 5 uA
+     - open
+
+2. Sequencer and level shifter
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the co-simulation started twice and the second start found no ports
+     - a .tran card and a run command in batch mode
+     - one tran command in the control section and no .tran card
+   * - 26 s of run time for each 500 ns of the sequencer
+     - XSPICE cuts the transient tolerance to 1, and a 1 ns time step
+     - option xtrtol=7, a 5 ns time step and no input buffers
+   * - the level shifter stopped flipping at ss_cold with VDDH 3.6 V below VDD 0.95 V
+     - 2 um pull-downs against the latch pull-ups
+     - 6 um pull-downs against 1 um-long pull-ups, which flip down to VDD 0.85 V
+   * - break-before-make lost on the output node at the start of a line
+     - the output reset rose in the cycle in which the subtraction switch fell
+     - the output reset rises two cycles into the line
+
+3. Whole chain
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the line bench ran over 20 minutes at tt
+     - a trapezoid clock sets four breakpoints a cycle, about 1,100 time points a microsecond
+       over some 290 PSP devices
+     - a sine clock with a 4 ns time step, and the order-8 line and the gain-16 lines in two
+       ngspice runs side by side
+   * - the line bench stopped at once
+     - brace expressions in the tran command of a control section
+     - numbers in the control section
