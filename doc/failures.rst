@@ -47,7 +47,46 @@ marked open where no fix has landed. Figures are from schematic simulations at t
      - the 5 uA reference followers can sink or source only 5 uA
      - open
 
-2. Sequencer and level shifter
+2. CMS network and output buffer
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - about 3.9 mV injected at each opening of a bus switch, and the floating bus swung by
+       150 to 300 mV
+     - 1 um bus switches
+     - 0.6 um bus switches
+   * - OUT moved by about +1.2 mV when the subtraction switch closed
+     - the subtraction switch's channel charge had no twin
+     - a dummy on n1 driven with the output reset
+   * - dark offset of -2.8 to -3.6 mV
+     - the half-size dummy on OUT closed before the output reset opened, because the level
+       shifter rises in 0.2 ns and falls in 0.9 ns
+     - four kit delay cells in the dummy's path (two were not enough at ff_hot)
+   * - the half-size dummy over-compensated by +1.35 mV
+     - OUT floats on a few fF, and the slow edge of the reset switch sends most of its charge
+       to VCM
+     - the n1 dummy widened to 0.5 um, which returns the excess onto C1
+   * - about 1 mV less injection on C5 than on C1
+     - C5's bottom plate returns through the output reset switch
+     - a 3.1 kOhm rppd return under C1 matching the switch's on-resistance
+   * - CMS gain attenuated by 0.5 to 0.8 %
+     - parasitics on n5 and OUT
+     - a smaller follower, the n5 wire over the shield, a minimum transparent switch and a
+       6 fF bootstrapped trim capacitor
+   * - the cms bench took 10 to 12 minutes at tt
+     - the trapezoid clock's breakpoints
+     - a sine clock with a 5 ns time step, as in the line bench
+   * - the first cms deck stopped at once
+     - brace expressions in the tran command of a control section
+     - numbers in the control section
+
+3. Sequencer and level shifter
 ==============================
 
 .. list-table::
@@ -70,7 +109,7 @@ marked open where no fix has landed. Figures are from schematic simulations at t
      - the output reset rose in the cycle in which the subtraction switch fell
      - the output reset rises two cycles into the line
 
-3. Whole chain
+4. Whole chain
 ==============
 
 .. list-table::
@@ -88,3 +127,14 @@ marked open where no fix has landed. Figures are from schematic simulations at t
    * - the line bench stopped at once
      - brace expressions in the tran command of a control section
      - numbers in the control section
+   * - the amplifier output sat at 0.15 V after autozero in the first line from power-up
+     - the 5 uA column source was still charging the line and Cin when autozero released
+     - the first line starts 3.5 us after power-up
+   * - linearity of 0.65 % FS with the first step 1.2 mV short
+     - 0.4 us steps did not let the pixel follower settle the line, so every sample but the
+       first lagged by the same amount
+     - 1.2 us steps (0.016 % FS at tt)
+   * - the noise bench found no operating point in the amplify phase
+     - op from scratch does not converge in the chain, and the input pair's gate current
+       through the 1 TOhm holding paths rails OUT
+     - see the noise bench

@@ -1,0 +1,144 @@
+=====================
+divshare design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by breaking it with concrete cases. The table below
+holds each failing case, its severity, the fix that went into the plan or the design, and the
+bench that covers it. The figures are from the schematic netlists in the sign-off run named in
+section 3, at tt and at the worst corner of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R1
+     - Parasitic capacitance on the floating subtraction node attenuates D. With 500 fF
+       holders and a real node the order-8 error reaches 2.6 to 3 mV.
+     - high
+     - 1 pF holders. The MIM plate parasitics are drawn in cms_net, and the bottom plate of
+       the series holder sits on a shield driven by the buffer output.
+     - cms bench, gain_error_pct: @R1@
+   * - R2
+     - Releasing the output node from VCM leaves -2.5 to -3.8 mV of offset.
+     - high
+     - a half-size dummy switch in antiphase on the output node
+     - cms bench dark case, dark_offset_mv: @R2@
+   * - R3
+     - A follower with its well on VDDH has a gain near 0.80 and a level shift that moves
+       0.2 V over corners.
+     - high
+     - CMS figures are read at the cms_net output; out_buffer has its well on its output and
+       a cascoded source
+     - line bench, buffer_gain: @R3@
+   * - R4
+     - Autozero at unity feedback at ss_cold and 1.08 V sits at or below the output floor.
+     - high
+     - VREF 0.35 V with the input pair's well on its common source; the floor stays 50 mV
+       below VREF
+     - gain bench, az_level_v and az_margin_mv: @R4@
+   * - R5
+     - A sense-node reset at 1.3 V leaves the column source 0.44 V of the 0.6 V it needs.
+     - medium
+     - sense-node reset at 0.95 V, COL at or below 2.4 V
+     - line bench, col_headroom_v: @R5@
+   * - R6
+     - In the amplify phase the summing node has no DC path, so .noise finds the amplifier
+       at a rail.
+     - medium
+     - noiseless DC paths of 1 TOhm hold the transient operating point
+     - noise bench, op_error_mv: @R6@
+   * - R7
+     - A pixel that overflows during the reset samples reads black.
+     - medium
+     - a clamp that limits what cms_net samples in the reset phase (section 2, case C2)
+     - not built yet; listed in signoff/pending
+   * - R8
+     - A 67.5-cycle sample slot makes the sample spacing unequal.
+     - low
+     - every gain-64 slot is 68 cycles, and the line is 27.16 us
+     - the line bench's order-8 line runs 1358 cycles; the sequencer's own bench is not
+       built yet
+   * - R9
+     - Holder injection that depends on the held level moves the result by 0.6 mV at 500 fF.
+     - medium
+     - 1 pF holders, budgeted with its sign
+     - cms bench, error_mv: @R9@
+   * - R10
+     - The whole chain in the cms bench and eight mismatch samples take about 45 minutes of
+       wall time on two cores.
+     - medium
+     - the cms bench drives cms_net from a source with the amplifier's output impedance
+     - CI prints its wall time: @R10@
+
+Five further faults were suspected but not shown. Each has its printed figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Suspected fault
+     - Bench and figure
+     - Result
+   * - gate current of the thin-oxide input pair against the 0.5 pA line on the summing node
+     - gain bench, drift_uv_per_us
+     - @S1@
+   * - 73 dB from one folded cascode at 1.08 V and 125 C
+     - gain bench, open_loop_gain_db
+     - @S2@
+   * - pixel_sf 1/f noise at small W x L
+     - noise bench, pixel_uv
+     - @S3@
+   * - level-shifter contention at ss_cold with VDDH at 3.6 V
+     - seq_smoke bench, ls_cold_flips and ls_high_fall_ns
+     - @S4@
+   * - break-before-make on the share bus after level-shifter skew
+     - cms bench, bbm_gap_ns
+     - @S5@
+
+2. Cases from the second review
+===============================
+
+Three more cases were raised against the plan by reading it, without simulation. Each was
+checked against the built chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Id
+     - Case
+     - Outcome
+     - Covered by
+   * - C1
+     - A staircase of equal steps in both phases gives the same result from any set of equal
+       weights, so a network that keeps only the last sample passes.
+     - held; fixed. The reset samples step by 17 mV units in the order 0 3 1 5 2 7 4 6 and the
+       signal samples in the order 6 1 4 0 7 2 5 3, so replacing or dropping any one sample
+       moves the result by at least 2.1 mV and keeping the last sample alone by 51 mV.
+     - cms and line benches; tests/test_measure.tcl case cms-last-sample
+   * - C2
+     - An eclipse clamp on COL cannot act before the amplifier saturates at gain 64, so an
+       overflowing pixel still reads black.
+     - held; not built yet. The clamp moves to the col_amp output, slightly above VOREF,
+       enabled in the reset phase. It is listed in signoff/pending with this rule.
+     - overflow case of the line bench, to come with the clamp
+   * - C3
+     - The line time is a count of sequencer cycles, so it passes when the result is wrong or
+       the ADC load has not settled.
+     - held; fixed. A line's time is given only when the ADC load is within 0.2 mV of its
+       settled value at the strobe and the line's CMS error is within 2 mV; otherwise the bench
+       prints why and no time. An order-4 line runs beside the two modes.
+     - line bench, time_o8g64_us and time_o2g16_us: @C3@
+
+3. Run
+======
+
+@RUN@
