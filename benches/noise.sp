@@ -1,38 +1,40 @@
 divshare noise bench: amplify phase at gain 64, .noise weighted by the CMS transfer function
 
-.include ../spice/divshare.sp
-.include ../spice/cms_path.sp
+* =============================================================================
+* noise.sp: column noise at the amplify-phase operating point
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Column under test
+* -----------------------------------------------------------------------------
+
+.subckt column COL AOUT IREF VDD VDDH VSS AZ G64
+xbias   IREF VDD VDDH VSS vbn vbnc vbp vbpc vbp_col vbpc_col vbp_buf vbpc_buf vref voref vcm bias_tree
+xsource VDDH COL vbpc_col vbp_col col_source
+xamp    VDD VSS COL AOUT vref voref vbp vbpc vbnc vbn AZ G64 col_amp
+.ends column
 
 * -----------------------------------------------------------------------------
 * Supplies, bias current through 10 MOhm
 * -----------------------------------------------------------------------------
 
-vdd  vdd_source  0 {vdd}
+vdd  vdd_source  0 dc {vdd} pwl(0 0 0.5u {vdd})
 rdd  vdd_source  vdd 1
-vddh vddh_source 0 {vddh}
+vddh vddh_source 0 dc {vddh} pwl(0 0 0.5u {vddh})
 rddh vddh_source vddh 1
-iref vddh iref 10u
+iref vddh iref dc 10u pwl(0 0 0.5u 10u)
 rref iref 0 10meg
 
 * -----------------------------------------------------------------------------
-* Controls: gain 64, network tracking on C1. Autozero is released at 2 us in
-* the transient; the DC value of its source is the amplify phase for .noise.
+* Controls: gain 64. Autozero is released at 4 us in the transient, once the
+* column line has charged. The DC value of its source is the amplify phase
+* for the operating point.
 * -----------------------------------------------------------------------------
 
-vg64   g64_source 0 {vdd}
-rg64   g64_source g64 50
-vaz    az_source 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
-raz    az_source az 50
-vtrack track_source 0 {vdd}
-rtrack track_source cms0 50
-rbus   track_source cms1 50
-rhold  track_source cms7 50
-rcms2 cms2 0 50
-rcms3 cms3 0 50
-rcms4 cms4 0 50
-rcms5 cms5 0 50
-rcms6 cms6 0 50
-rcms8 cms8 0 50
+vg64 g64_source 0 dc {vdd} pwl(0 0 0.5u {vdd})
+rg64 g64_source g64 50
+vaz  az_source 0 dc 0 pwl(0 0 0.5u {vdd} 4u {vdd} 4.0002u 0)
+raz  az_source az 50
 
 * -----------------------------------------------------------------------------
 * Sense node held at its reset level by a noiseless 1 TOhm, AC input through 1 pF
@@ -43,52 +45,102 @@ rfdr fd_reset fd 1T noisy=0
 vin  fd_ac 0 dc 0 ac 1
 xcin fd_ac fd cap_cmim w=25.8u l=25.8u
 
-vsel sel 0 0
+* The amplifier drives the tracking holder and the share bus, as in a sample
+* slot. The kT/C noise of the network is added by the post script.
+vsel   sel 0 0
 xpixel fd col sel vddh 0 pixel_sf
 xline  col 0 cparasitic c=2p
-xdut col out iref vdd vddh 0 g64 az cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8 divshare
-xcadc out 0 cap_cmim w=25.8u l=25.8u
+xdut   col aout iref vdd vddh 0 az g64 column
+xhold  aout 0 cap_cmim w=25.8u l=25.8u
+xbus   aout 0 cparasitic c=0.3p
 
-* Bench-only DC paths, noiseless: the summing node to OUT and to a level that
-* puts OUT where the transient leaves it. Without them the summing node has no
-* DC path in the amplify phase and .noise finds the amplifier at a rail.
-vhold sum_level 0 0.30
-rsum  sum_level xdut.xamp.sum 1T noisy=0
-rfb   xdut.aout xdut.xamp.sum 1T noisy=0
+* -----------------------------------------------------------------------------
+* Bench-only DC paths, noiseless
+* -----------------------------------------------------------------------------
 
+* In the amplify phase the summing node has no DC path, and the operating
+* point would put the amplifier at a rail. These two paths hold the summing
+* node and OUT at their transient levels. The gate current of the input pair
+* flows through them as well, so vhold sits volts away from the summing node.
+vhold sum_level 0 0
+rsum  sum_level xdut.xamp.x 1T noisy=0
+rfb   aout xdut.xamp.x 1T noisy=0
+
+* -----------------------------------------------------------------------------
+* Operating point, gain and noise densities
+* -----------------------------------------------------------------------------
+
+* benches/noise.tcl runs the transient first, sets out_transient and
+* sum_transient below and starts every node from its transient voltage.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* transient levels after autozero release, then the DC path set to hold them
-save v(xdut.aout) v(xdut.xamp.sum)
-tran 1n 3u
-let out_transient = v(xdut.aout)[length(v(xdut.aout)) - 1]
-let sum_transient = v(xdut.xamp.sum)[length(v(xdut.xamp.sum)) - 1]
-let hold_level = 2 * sum_transient - out_transient
-alter vhold dc = $&hold_level
-op
-* leakage through the 1 TOhm paths moves OUT: one correction step
-let hold_level = hold_level + v(xdut.aout) - out_transient
-alter vhold dc = $&hold_level
-op
-let op_error = (v(xdut.aout) - out_transient) * 1000
+* Hold level. The operating point converges from the transient voltages with
+* 1 GOhm paths and is followed from there up to 1 TOhm, each op starting from
+* the one before. At each step KCL at the summing node, with the current of
+* the last op, gives the first hold level, and secant steps then bring OUT to
+* its transient level. A leaking autozero switch makes OUT follow the hold
+* level far less than one to one at hot corners.
+option itl1=500
+set current = 0
+foreach resistance 1e9 1e10 1e11 3e11 1e12
+  alter rsum resistance = $resistance
+  alter rfb resistance = $resistance
+  let next = 2 * ($sum_transient) - ($out_transient) - ($current) * ($resistance)
+  set hold = "$&next"
+  set previous = 0
+  repeat 10
+    alter vhold dc = $hold
+    op
+    let error = v(aout) - ($out_transient)
+    let current = -(($hold) + v(aout) - 2 * v(xdut.xamp.x)) / ($resistance)
+    set current = "$&current"
+    if abs(error) < 20e-6
+      break
+    end
+    let next = ($hold) + error - 2 * (v(xdut.xamp.x) - ($sum_transient))
+    if $previous > 0
+      if abs(($hold) - ($last_hold)) > 1e-9
+        let slope = (error - ($last_error)) / (($hold) - ($last_hold))
+        if slope < 0
+          let next = ($hold) - error / slope
+        end
+      end
+    end
+    set last_hold = "$hold"
+    set last_error = "$&error"
+    set previous = 1
+    set hold = "$&next"
+  end
+end
+let op_error = 1000 * (v(aout) - $out_transient)
+let sum_error = 1000 * (v(xdut.xamp.x) - $sum_transient)
+* current into the summing node, in pA across the 1 TOhm paths
+let sum_current = -(($hold) + v(aout) - 2 * v(xdut.xamp.x))
 echo "op_error_mv = $&op_error"
-echo "out_level_v = $&out_transient"
+echo "sum_error_mv = $&sum_error"
+echo "sum_current_pa = $&sum_current"
+echo "out_level_v = $out_transient"
+echo "hold_level_v = $hold"
 
 * column gain at mid band
-ac dec 10 1k 100k
-let gain = abs(v(xdut.aout) / v(col))
-meas ac column_gain find gain at=10k
+ac lin 1 10k 10k
+let gain = abs(v(aout) / v(col))
+echo "column_gain = $&gain"
 
-* output density: by decades to 10 kHz, on a 1 kHz grid to 2 MHz where the
-* CMS transfer function swings, by decades above
-noise v(xdut.aout) vin dec 20 1 10k 1
+* Output density by decades to 10 kHz, on a 1 kHz grid to 2 MHz where the
+* CMS transfer function swings, by decades above. Each noise run leaves its
+* totals plot current, so the spectra are one plot back.
+noise v(aout) vin dec 20 1 10k 1
+setplot previous
 wrdata noise_low.txt all
-noise v(xdut.aout) vin lin 1991 10k 2meg 1
+noise v(aout) vin lin 1991 10k 2meg 1
+setplot previous
 wrdata noise_middle.txt all
-noise v(xdut.aout) vin dec 20 2meg 2g 1
+noise v(aout) vin dec 20 2meg 2g 1
+setplot previous
 wrdata noise_high.txt all
 .endc
 .end

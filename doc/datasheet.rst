@@ -1,0 +1,149 @@
+==================
+divshare datasheet
+==================
+
+1. Description
+==============
+
+divshare reads one pixel column of a low-light CMOS image sensor on IHP SG13G2. The pixel's
+sg13_hv pMOS follower drives the column line against a cascoded 5 uA source. A folded-cascode
+switched-capacitor amplifier on sg13_lv, with its output cascodes gain-boosted, amplifies the
+column step by 16 or 64 after an autozero. A passive network of five 1 pF MIM capacitors and
+sg13_hv switches averages 2, 4 or 8 reset samples and as many signal samples by binary charge
+sharing, and then subtracts the signal mean from the reset mean. An sg13_hv pMOS follower with
+its well on its output drives the result into the 1 pF sampling capacitor of a later ADC. A
+SystemVerilog sequencer at 50 MHz times every switch through kit standard-cell buffers and
+level shifters. There is no trim, so every offset is untrimmed.
+
+The result at the network output is VCM + D, where D is the reset mean minus the signal mean of
+the amplifier output. Light lowers the sense node, the column follows it down and the inverting
+amplifier output rises from its reset level, so the result falls below VCM as light grows.
+
+2. Ports
+========
+
+The top level divshare.sp has the ports below. pixel_sf belongs to the pixel array and is
+placed by the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - COL
+     - inout
+     - at most 2.4 V
+     - column line, driven by the pixel follower
+   * - OUT
+     - out
+     - about VCM + D + 1.05 V
+     - buffer output into the ADC sampling load
+   * - IREF
+     - in
+     - 10 uA into the pin
+     - bias current
+   * - VDD, VDDH, VSS
+     - supply
+     - 1.08 to 1.32 V, 3.0 to 3.6 V, 0 V
+     - core, pixel and buffer supplies
+   * - G64
+     - in
+     - 0 or VDD
+     - static gain select, high for gain 64
+   * - AZ
+     - in
+     - 0 or VDD
+     - autozero of the amplifier, high to autozero
+   * - CMS0 to CMS8
+     - in
+     - 0 or VDD
+     - network switches, high to close, each through a level shifter
+
+The network switch lines are assigned as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Switch
+   * - CMS0
+     - amplifier output to the share bus (track)
+   * - CMS1 to CMS5
+     - share bus to holders C1 to C5
+   * - CMS6
+     - C1 to C5 (subtraction)
+   * - CMS7
+     - output node to VCM (output reset); its inverse drives the half-size dummy
+   * - CMS8
+     - share bus to the output node (transparent state for DC sweeps)
+
+3. Signal levels
+================
+
+The levels below are design values at 1.08 V and 3.0 V, the worst supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Level
+   * - sense-node reset (bench)
+     - 0.95 V
+   * - VREF, summing node
+     - 0.35 V
+   * - VOREF, amplifier output reset
+     - 0.40 V
+   * - amplifier full scale
+     - 0.40 to 0.66 V
+   * - VCM, network output reset
+     - 0.70 V
+
+4. Line timing
+==============
+
+The sequencer counts 20 ns cycles from the cycle after start. The table gives the windows of
+the two modes that the specification names. Order 4 uses the same windows with four slots.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Order 8, gain 64
+     - Order 2, gain 16
+   * - pixel reset, column settling, autozero
+     - 100 cycles (autozero), 130 to the first slot
+     - 75 cycles (autozero), 90 to the first slot
+   * - reset samples
+     - 8 slots of 68 cycles
+     - 2 slots of 25 cycles
+   * - transfer and column settling
+     - 80 cycles
+     - 60 cycles
+   * - signal samples
+     - 8 slots of 68 cycles
+     - 2 slots of 25 cycles
+   * - subtraction
+     - 20 cycles
+     - 15 cycles
+   * - buffer settling into the ADC load (sample high)
+     - 40 cycles
+     - 40 cycles
+   * - line
+     - 1358 cycles, 27.16 us
+     - 305 cycles, 6.10 us
+
+In a slot the track switch and one holder switch close at cycle 0. The holder opens at cycle
+56 (gain 64) or 13 (gain 16), which is the sampling instant, and the track switch one cycle
+later. Up to three share pulses of two cycles follow, each with a gap of one cycle before and
+after it. The reset mean ends on C1 and the signal mean on C5, which sits between its bus node
+and the output node.
+
+5. Performance
+==============
+
+The figures are in the README's results table, which names the run that made them. All come
+from the schematic netlists with estimated wire loads; no block is drawn yet. The noise figure
+is an estimate from .noise of the amplify phase weighted by the CMS transfer function, plus
+the kT/C of sampling, sharing, the output reset and the ADC load.
