@@ -84,4 +84,30 @@ test noise-gain-bad {a gain of one or less fails} -body {
     noise::referred {*}[bands] 0.9 300
 } -returnCodes error -match glob -result {*not an amplifier's}
 
+set cases [file join $here cases]
+
+test device-table {spaced part names are joined and part columns dropped} -body {
+    set folder [makeDirectory noise_raw]
+    file copy -force [file join $cases noise_raw.txt] $folder
+    set table [noise::device_table $folder noise_raw]
+    lsort [lsearch -all -inline -not -exact [dict keys $table] _scale]
+} -result {frequency onoise_n.xpixel.xm1.nsg13_hv_pmos onoise_r.xdut.xbias.xr1 onoise_spectrum}
+
+test device-table-values {the kept columns keep their values} -body {
+    set folder [makeDirectory noise_raw]
+    file copy -force [file join $cases noise_raw.txt] $folder
+    set table [noise::device_table $folder noise_raw]
+    list [lindex [dict get $table onoise_r.xdut.xbias.xr1] 0] [lindex [dict get $table onoise_n.xpixel.xm1.nsg13_hv_pmos] 1]
+} -result {3e-6 4e-6}
+
+test device-table-short {a cut row fails} -body {
+    set folder [makeDirectory noise_short]
+    file copy -force [file join $cases noise_raw_short.txt] [file join $folder noise_raw_short.txt]
+    noise::device_table $folder noise_raw_short
+} -returnCodes error -match glob -result {*line 3 has 2 fields for 3 vectors}
+
+test device-table-missing {a missing table fails} -body {
+    noise::device_table [makeDirectory noise_none] noise_low
+} -returnCodes error -match glob -result {no table at *}
+
 cleanupTests
