@@ -5,6 +5,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
+set started [clock seconds]
 set passed 0
 set failed 0
 set misses {}
@@ -93,5 +94,7 @@ if {[llength $misses]} {
     puts "=== listed misses"
     puts [join $misses "\n"]
 }
+set cores [string trim [exec nproc]]
+puts "wall time: [expr {[clock seconds] - $started}] s on $cores cores"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
