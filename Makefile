@@ -8,8 +8,7 @@ export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer
-BUILT    := $(wildcard $(CELLS:%=xschem/%.sch))
-NETLISTS := $(BUILT:xschem/%.sch=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl test line clean
 
