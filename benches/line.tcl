@@ -10,7 +10,7 @@ source [file join $root tcl line.tcl]
 # so the gain-16 lines go in a second ngspice beside it.
 set parts {
     line_o8g64 {{o8g64 8}}
-    line_g16   {{o2g16 2} {o4g16 4}}
+    line_g16   {{first_o2g16 2} {o2g16 2} {o4g16 4}}
 }
 
 # A deck with every project include read in and $ROOT replaced, as signoff

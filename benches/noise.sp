@@ -40,7 +40,7 @@ raz  az_source az 50
 * Sense node held at its reset level by a noiseless 1 TOhm, AC input through 1 pF
 * -----------------------------------------------------------------------------
 
-vfdr fd_reset 0 0.95
+vfdr fd_reset 0 0.90
 rfdr fd_reset fd 1T noisy=0
 vin  fd_ac 0 dc 0 ac 1
 xcin fd_ac fd cap_cmim w=25.8u l=25.8u

@@ -134,6 +134,14 @@ the two modes that the specification names. Order 4 uses the same windows with f
      - 1358 cycles, 27.16 us
      - 305 cycles, 6.10 us
 
+From reset until the first subtraction, the output reset stays closed while the sequencer is
+idle, so the output node does not float at power-up. After a line the subtraction switch stays
+closed until the next line, and the output reset closes two cycles into that line.
+
+The first line after power-up charges the holders from 0 V. At gain 16 its 13-cycle tracks do
+not let the amplifier recover those kicks before the samples, and its result is off by several
+millivolts; from the second line on the holders start near the column's levels.
+
 In a slot the track switch and one holder switch close at cycle 0. The holder opens at cycle
 56 (gain 64) or 13 (gain 16), which is the sampling instant, and the track switch one cycle
 later. Up to three share pulses of two cycles follow, each with a gap of one cycle before and

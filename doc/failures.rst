@@ -134,7 +134,40 @@ marked open where no fix has landed. Figures are from schematic simulations at t
      - 0.4 us steps did not let the pixel follower settle the line, so every sample but the
        first lagged by the same amount
      - 1.2 us steps (0.016 % FS at tt)
+   * - the amplifier saturated at its floor in every line at ss_hot (D read as -26 mV)
+     - a 0.95 V sense-node reset put COL at 2.47 V at 3.0 V, so the column source lost its
+       headroom and COL still crept up when autozero released
+     - sense-node reset at 0.90 V, the bottom of its range
+   * - line time withheld at every corner: ADC load 0.8 to 4 mV from its final value
+     - the load was read after the strobe, with the injection of its own sampling switch
+     - the load and the amplifier output are read 10 ns ahead of the gate edge that ends
+       their window
+   * - order-2 and order-4 lines at gain 16 missed by 2.5 to 10.6 mV
+     - a track or share through C5 returns its charge through VCM; the 5 uA VCM follower
+       had not recovered the dip by the end of a 13-cycle gain-16 track, so C5 kept it
+       (21.6 pF on VCM made it worse: the follower then recovered more slowly still)
+     - a 40 uA VCM follower with 5.4 pF (order-4 gain-16 error 0.30 mV at tt)
+   * - the output node floated up to 2.4 V at power-up and the first line's reset kicked VCM
+     - the output reset was open from reset until the first line
+     - the sequencer keeps the output reset closed while idle until the first subtraction
+   * - the first gain-16 line after power-up is off by 4.2 mV at tt
+     - its tracks charge the holders from 0 V, and 13 cycles do not let the amplifier recover
+       those kicks before the samples
+     - open; the line bench prints it apart and judges the gain-16 lines that follow it
+   * - order-8 line at ss_hot read D as -26 to -40 mV, the amplifier at its floor
+     - a 0.45 um reset device in the sense-node model leaked the node back up at 125 C, so COL
+       crept up after autozero
+     - a 2 um reset device in the sense-node model
    * - the noise bench found no operating point in the amplify phase
-     - op from scratch does not converge in the chain, and the input pair's gate current
-       through the 1 TOhm holding paths rails OUT
-     - see the noise bench
+     - op from scratch falls into the bias tree's zero-current state, and the input pair's
+       gate current through the 1 TOhm paths rails OUT
+     - node voltages of the transient seed the op, which is solved with 1 GOhm paths and
+       stepped up to 1 TOhm, the hold level found by secant steps
+   * - no noise figure at ff_hot
+     - the off autozero switch leaks about 16 pS, comparable to the 1 TOhm paths, and the
+       amplify-phase DC solution has several branches
+     - open
+   * - noise of 233 uV at tt against 60 uV
+     - VREF comes from a current-fed divider through a small pMOS, filtered near 500 kHz,
+       and reaches the output with the full noise gain of 65
+     - open

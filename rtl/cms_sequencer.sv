@@ -186,7 +186,7 @@ module cms_sequencer (
       pix_rst       <= 1'b0;
       pix_tx        <= 1'b0;
       az            <= 1'b0;
-      cms           <= '0;
+      cms           <= 9'b0_1000_0000;
       sample        <= 1'b0;
       busy          <= 1'b0;
     end else begin
@@ -213,8 +213,11 @@ module cms_sequencer (
         cms[6] <= 1'b0;
       else if (phase_next == SUBTRACT && tick_next == OUTPUT_GAP)
         cms[6] <= 1'b1;
+      // From reset until the first subtraction the output reset stays closed
+      // while idle, so the output node never floats up at power-up.
       cms[7] <= (phase_next == SETUP && tick_next >= OUTPUT_GAP)
-             || phase_next == RESET || phase_next == TRANSFER || phase_next == SIGNAL;
+             || phase_next == RESET || phase_next == TRANSFER || phase_next == SIGNAL
+             || (phase_next == IDLE && !cms[6] && !transparent_q);
       cms[8] <= phase_next == IDLE && transparent_q;
     end
   end

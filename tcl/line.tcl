@@ -14,6 +14,10 @@ namespace eval line {
 
     # buffer output after the strobe, once it has settled unloaded
     variable final_delay 0.9e-6
+
+    # Levels are read this long before a switch gate crosses half its
+    # swing: the falling gate injects into the node before the crossing.
+    variable lead 10e-9
 }
 
 # The first line of an ngspice log that makes its results worthless, or ""
@@ -42,6 +46,7 @@ proc line::one {table label order start strobe level} {
     variable adc_tolerance
     variable cms_limit
     variable final_delay
+    variable lead
 
     set holds [holds $table $level $start $strobe]
     if {[llength $holds] != 2 * $order} {
@@ -50,19 +55,19 @@ proc line::one {table label order start strobe level} {
     set reset {}
     set signal {}
     foreach time [lrange $holds 0 $order-1] {
-        lappend reset [measure::at $table v(xdut.aout) $time]
+        lappend reset [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
     }
     foreach time [lrange $holds $order end] {
-        lappend signal [measure::at $table v(xdut.aout) $time]
+        lappend signal [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
     }
     set expected [measure::cms_expected $reset $signal]
     set result [expr {[measure::at $table v(xdut.x) $strobe] - [measure::at $table v(xdut.vcm) $strobe]}]
     set error [expr {abs($result - $expected)}]
 
-    # ADC load at the strobe, before its switch opens and injects, against
-    # the buffer output once settled
+    # ADC load just ahead of the strobe, before its switch opens and
+    # injects, against the buffer output once settled
     set final [measure::at $table v(out) [expr {$strobe + $final_delay}]]
-    set held [measure::at $table v(adc) $strobe]
+    set held [measure::at $table v(adc) [expr {$strobe - $lead}]]
     set settled $start
     foreach time [dict get $table [dict get $table _scale]] value [dict get $table v(adc)] {
         if {$time >= $start && $time <= $strobe && abs($value - $final) > $adc_tolerance} {

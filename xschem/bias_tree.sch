@@ -200,31 +200,31 @@ C {lab_pin.sym} 220 2980 0 1 {name=l109 lab=VOREF}
 C {lab_pin.sym} 220 3040 0 1 {name=l110 lab=VSS}
 T {load} 260 2950 0 0 0.2 0.2 {}
 T {VCM follower} 40 3270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3350 0 0 {name=CT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3350 0 0 {name=CT[7:0] l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 3350 0 0 {name=l111 lab=VBN}
 C {lab_pin.sym} 220 3350 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 220 3320 0 1 {name=l113 lab=c1}
 C {lab_pin.sym} 220 3380 0 1 {name=l114 lab=VSS}
-T {follower tail 5 uA} 260 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 3350 0 0 {name=CA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower tail 40 uA: recovers the kick of a C5 track within a 13-cycle gain-16 track} 260 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 3350 0 0 {name=CA l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 3350 0 0 {name=l115 lab=vcmi}
 C {lab_pin.sym} 640 3350 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 640 3320 0 1 {name=l117 lab=cd}
 C {lab_pin.sym} 640 3380 0 1 {name=l118 lab=c1}
 T {nMOS pair for a 0.7 V input} 680 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3350 0 0 {name=CB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3350 0 0 {name=CB l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 3350 0 0 {name=l119 lab=VCM}
 C {lab_pin.sym} 1060 3350 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 1060 3320 0 1 {name=l121 lab=VCM}
 C {lab_pin.sym} 1060 3380 0 1 {name=l122 lab=c1}
 T {unity feedback} 1100 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3350 0 0 {name=CP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3350 0 0 {name=CP1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 3350 0 0 {name=l123 lab=cd}
 C {lab_pin.sym} 1480 3350 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} 1480 3320 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 1480 3380 0 1 {name=l126 lab=cd}
-T {load} 1520 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3550 0 0 {name=CP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, wide for 0.38 V across it at 1.08 V} 1520 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3550 0 0 {name=CP2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 3550 0 0 {name=l127 lab=cd}
 C {lab_pin.sym} 220 3550 0 1 {name=l128 lab=VDD}
 C {lab_pin.sym} 220 3520 0 1 {name=l129 lab=VDD}
@@ -239,7 +239,7 @@ C {sg13g2_pr/cap_cmim.sym} 620 3890 0 0 {name=DO model=cap_cmim w=30u l=30u m=1 
 C {lab_pin.sym} 620 3860 0 1 {name=l133 lab=VOREF}
 C {lab_pin.sym} 620 3920 0 1 {name=l134 lab=VSS}
 T {VOREF decoupling 1.35 pF: small, so that the follower recovers a kick fast} 680 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 3890 0 0 {name=DC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 3890 0 0 {name=DC[3:0] model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 3860 0 1 {name=l135 lab=VCM}
 C {lab_pin.sym} 1040 3920 0 1 {name=l136 lab=VSS}
-T {VCM decoupling 1.35 pF} 1100 3830 0 0 0.2 0.2 {}
+T {VCM decoupling 5.4 pF: a C5 track or share returns its charge through VCM, and a dip of VCM left at the end of either stays in C5} 1100 3830 0 0 0.2 0.2 {}
