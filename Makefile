@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test line clean
+.PHONY: all netlists rtl test line plots clean
 
 all: netlists rtl
 
@@ -53,6 +53,16 @@ rtl: build/rtl/cms_sequencer.vvp
 build/rtl/cms_sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s cms_sequencer_cosim -o $@ $(RTL)
+
+# -----------------------------------------------------------------------------
+# Plot of the last sign-off run's order-8 line at tt (needs gnuplot)
+# -----------------------------------------------------------------------------
+
+RUN ?= last sign-off run
+LINE_TABLE := build/signoff/divshare/spec/line/tt/line_o8g64.txt
+
+plots:
+	gnuplot -e "table='$(LINE_TABLE)'; run='$(RUN)'; output='doc/line_o8g64_tt.png'" plots/line.gp
 
 clean:
 	rm -rf build

@@ -25,36 +25,36 @@ section 3, at tt and at the worst corner of that run.
      - high
      - 1 pF holders. The MIM plate parasitics are drawn in cms_net, and the bottom plate of
        the series holder sits on a shield driven by the buffer output.
-     - cms bench, gain_error_pct: @R1@
+     - cms bench, gain_error_pct: -0.21 % at tt, worst -0.34 % (ff_hot)
    * - R2
      - Releasing the output node from VCM leaves -2.5 to -3.8 mV of offset.
      - high
      - a half-size dummy switch in antiphase on the output node
-     - cms bench dark case, dark_offset_mv: @R2@
+     - cms bench dark case, dark_offset_mv: +0.51 mV at tt, worst +0.74 mV (ss_cold)
    * - R3
      - A follower with its well on VDDH has a gain near 0.80 and a level shift that moves
        0.2 V over corners.
      - high
      - CMS figures are read at the cms_net output; out_buffer has its well on its output and
        a cascoded source
-     - line bench, buffer_gain: @R3@
+     - line bench, buffer_gain: 0.993 at tt, 0.991 to 0.996 over the corners
    * - R4
      - Autozero at unity feedback at ss_cold and 1.08 V sits at or below the output floor.
      - high
      - VREF 0.35 V with the input pair's well on its common source; the floor stays 50 mV
        below VREF
-     - gain bench, az_level_v and az_margin_mv: @R4@
+     - gain bench, az_level_v and az_margin_mv: 0.350 V and 80 mV at tt; the least margin is 40 mV at ff_hot
    * - R5
      - A sense-node reset at 1.3 V leaves the column source 0.44 V of the 0.6 V it needs.
      - medium
      - sense-node reset at 0.95 V, COL at or below 2.4 V
-     - line bench, col_headroom_v: @R5@
+     - line bench, col_headroom_v: 1.09 V at tt, least 0.68 V at ss_cold
    * - R6
      - In the amplify phase the summing node has no DC path, so .noise finds the amplifier
        at a rail.
      - medium
      - noiseless DC paths of 1 TOhm hold the transient operating point
-     - noise bench, op_error_mv: @R6@
+     - noise bench, op_error_mv: 0.02 mV at tt, under 0.05 mV at four corners; at ff_hot no operating point is found (listed in signoff/pending)
    * - R7
      - A pixel that overflows during the reset samples reads black.
      - medium
@@ -70,13 +70,13 @@ section 3, at tt and at the worst corner of that run.
      - Holder injection that depends on the held level moves the result by 0.6 mV at 500 fF.
      - medium
      - 1 pF holders, budgeted with its sign
-     - cms bench, error_mv: @R9@
+     - cms bench, error_mv: 0.43 mV at tt, worst 0.69 mV (ff_hot); 1.02 mV worst of eight mismatch samples
    * - R10
      - The whole chain in the cms bench and eight mismatch samples take about 45 minutes of
        wall time on two cores.
      - medium
      - the cms bench drives cms_net from a source with the amplifier's output impedance
-     - CI prints its wall time: @R10@
+     - CI prints its wall time: the whole sign-off run took 20.5 minutes on eight cores
 
 Five further faults were suspected but not shown. Each has its printed figure.
 
@@ -89,19 +89,19 @@ Five further faults were suspected but not shown. Each has its printed figure.
      - Result
    * - gate current of the thin-oxide input pair against the 0.5 pA line on the summing node
      - gain bench, drift_uv_per_us
-     - @S1@
+     - shown: -230 uV/us at tt and -745 uV/us at ff_hot, which is 9 to 30 pA against 0.5 pA; listed in signoff/pending
    * - 73 dB from one folded cascode at 1.08 V and 125 C
      - gain bench, open_loop_gain_db
-     - @S2@
+     - shown: 73.6 dB at tt but 63.6 dB at ss_hot, which leaves gain64 at 4.52 %; listed in signoff/pending
    * - pixel_sf 1/f noise at small W x L
      - noise bench, pixel_uv
-     - @S3@
+     - not shown: 20 uV at tt, 25 uV at ss_hot, inside its 35 uV budget; the noise row misses for another reason (VREF, 230 uV)
    * - level-shifter contention at ss_cold with VDDH at 3.6 V
      - seq_smoke bench, ls_cold_flips and ls_high_fall_ns
-     - @S4@
+     - not shown: the shifter flips at ss_cold with VDDH at 3.6 V down to VDD 0.85 V (fall 0.88 ns); run outside CI by signoff sim of seq_smoke
    * - break-before-make on the share bus after level-shifter skew
      - cms bench, bbm_gap_ns
-     - @S5@
+     - 15.0 ns at tt, 15.0 to 20.0 ns over the corners: one cycle less the ±5 ns by which the 5 ns time step places clock edges
 
 2. Cases from the second review
 ===============================
@@ -136,9 +136,11 @@ checked against the built chain.
      - held; fixed. A line's time is given only when the ADC load is within 0.2 mV of its
        settled value at the strobe and the line's CMS error is within 2 mV; otherwise the bench
        prints why and no time. An order-4 line runs beside the two modes.
-     - line bench, time_o8g64_us and time_o2g16_us: @C3@
+     - line bench, time_o8g64_us and time_o2g16_us: 27.16 us and 6.10 us at tt; at ss_cold the order-2 gain-16 line misses its CMS error (4.8 mV) and gets no time
 
 3. Run
 ======
 
-@RUN@
+The figures above come from `signoff run signoff/divshare.toml` on the working tree of the
+commit that added this table (2026-12-21, eight cores), simulating the schematic netlists. The
+README's results table comes from the CI run of the same configuration.

@@ -28,9 +28,10 @@ figure comes from the schematic netlists (no block is drawn yet).
 
 ## 2 Fresh machine
 
-The main job runs one order-8 gain-64 line, an order-2 gain-16 line and an order-4 gain-16 line
-of the whole chain at a corner, and prints the chain's figures beside the rows of the
-specification, labelled schematic.
+The main job runs the line bench at a corner: one order-8 gain-64 line of the whole chain from
+power-up, and beside it, from a second power-up, three gain-16 lines (order 2, order 2, order 4),
+of which the first only charges the holders. It prints the chain's figures beside the rows of
+the specification, labelled schematic.
 
 ```
 make line CORNER=tt
