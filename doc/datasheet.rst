@@ -151,6 +151,13 @@ and the output node.
 5. Performance
 ==============
 
+The plot below shows one order-8 gain-64 line at tt from the schematic netlists, taken from the
+CI run on commit 5d4a663 by `make plots`. The amplifier output steps through the staircase of
+the reset and signal samples, dips as each holder connects, and the network output falls from
+VCM to VCM + D at the subtraction.
+
+.. image:: line_o8g64_tt.png
+
 The figures are in the README's results table, which names the run that made them. All come
 from the schematic netlists with estimated wire loads; no block is drawn yet. The noise figure
 is an estimate from .noise of the amplify phase weighted by the CMS transfer function, plus

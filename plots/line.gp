@@ -3,7 +3,7 @@
 # =============================================================================
 # gnuplot -e "table='...line_o8g64.txt'; run='...'; output='doc/line_o8g64_tt.png'" plots/line.gp
 
-set terminal pngcairo size 900,420 font ",10"
+set terminal pngcairo size 900,420 font ",10" noenhanced
 set output output
 set title sprintf("Order-8 gain-64 line at tt, schematic (%s)", run)
 set xlabel "time (us)"
