@@ -1,11 +1,10 @@
-divshare cms bench: order-8 staircase and dark case through cms_path and out_buffer
+divshare cms bench: one order-8 line of the CMS path, signal levels from .param level
 * =============================================================================
-* cms.sp: order-8 staircase and dark case through the CMS path
+* cms.sp: one order-8 line through the CMS path, out_buffer and the ADC load
 * =============================================================================
 
 .include ../spice/cms_path.sp
 .include ../spice/sequencer.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * -----------------------------------------------------------------------------
 * Schedule
@@ -23,11 +22,10 @@ divshare cms bench: order-8 staircase and dark case through cms_path and out_buf
 .param signal = {zero + 754*cycle - 10n}
 .param slot   = {68*cycle}
 
-* staircase levels, 17 mV units
+* staircase levels, 17 mV units; the bench command sets level, the base of
+* the signal samples (0.6 V for the staircase, 0.4 V for the dark case)
 .param unit   = 17m
 .param base   = 0.4
-.param bright = 0.6
-.param dark   = 0.4
 
 * -----------------------------------------------------------------------------
 * Supplies, 1 Ohm source resistance
@@ -71,8 +69,8 @@ xsequencer clk rst_n start ord1 ord0 g64 pix_rst pix_tx az cms0 cms1 cms2 cms3 c
 * Amplifier outputs: 1 kOhm, 2 ns edges, one level per sample slot
 * -----------------------------------------------------------------------------
 
-* staircase: reset mean minus signal mean near -200 mV
-vstair amp_stair 0 pwl(0 {base+0*unit}
+* reset levels, then signal levels in another order of the same units
+vamp amp 0 pwl(0 {base+0*unit}
 + {reset+1*slot} {base+0*unit} {reset+1*slot+2n} {base+3*unit}
 + {reset+2*slot} {base+3*unit} {reset+2*slot+2n} {base+1*unit}
 + {reset+3*slot} {base+1*unit} {reset+3*slot+2n} {base+5*unit}
@@ -80,57 +78,30 @@ vstair amp_stair 0 pwl(0 {base+0*unit}
 + {reset+5*slot} {base+2*unit} {reset+5*slot+2n} {base+7*unit}
 + {reset+6*slot} {base+7*unit} {reset+6*slot+2n} {base+4*unit}
 + {reset+7*slot} {base+4*unit} {reset+7*slot+2n} {base+6*unit}
-+ {signal+0*slot} {base+6*unit} {signal+0*slot+2n} {bright+6*unit}
-+ {signal+1*slot} {bright+6*unit} {signal+1*slot+2n} {bright+1*unit}
-+ {signal+2*slot} {bright+1*unit} {signal+2*slot+2n} {bright+4*unit}
-+ {signal+3*slot} {bright+4*unit} {signal+3*slot+2n} {bright+0*unit}
-+ {signal+4*slot} {bright+0*unit} {signal+4*slot+2n} {bright+7*unit}
-+ {signal+5*slot} {bright+7*unit} {signal+5*slot+2n} {bright+2*unit}
-+ {signal+6*slot} {bright+2*unit} {signal+6*slot+2n} {bright+5*unit}
-+ {signal+7*slot} {bright+5*unit} {signal+7*slot+2n} {bright+3*unit})
-rstair amp_stair in_stair 1k
-
-* dark: the signal levels are the reset levels in another order
-vdark amp_dark 0 pwl(0 {base+0*unit}
-+ {reset+1*slot} {base+0*unit} {reset+1*slot+2n} {base+3*unit}
-+ {reset+2*slot} {base+3*unit} {reset+2*slot+2n} {base+1*unit}
-+ {reset+3*slot} {base+1*unit} {reset+3*slot+2n} {base+5*unit}
-+ {reset+4*slot} {base+5*unit} {reset+4*slot+2n} {base+2*unit}
-+ {reset+5*slot} {base+2*unit} {reset+5*slot+2n} {base+7*unit}
-+ {reset+6*slot} {base+7*unit} {reset+6*slot+2n} {base+4*unit}
-+ {reset+7*slot} {base+4*unit} {reset+7*slot+2n} {base+6*unit}
-+ {signal+0*slot} {base+6*unit} {signal+0*slot+2n} {dark+6*unit}
-+ {signal+1*slot} {dark+6*unit} {signal+1*slot+2n} {dark+1*unit}
-+ {signal+2*slot} {dark+1*unit} {signal+2*slot+2n} {dark+4*unit}
-+ {signal+3*slot} {dark+4*unit} {signal+3*slot+2n} {dark+0*unit}
-+ {signal+4*slot} {dark+0*unit} {signal+4*slot+2n} {dark+7*unit}
-+ {signal+5*slot} {dark+7*unit} {signal+5*slot+2n} {dark+2*unit}
-+ {signal+6*slot} {dark+2*unit} {signal+6*slot+2n} {dark+5*unit}
-+ {signal+7*slot} {dark+5*unit} {signal+7*slot+2n} {dark+3*unit})
-rdark amp_dark in_dark 1k
++ {signal+0*slot} {base+6*unit} {signal+0*slot+2n} {level+6*unit}
++ {signal+1*slot} {level+6*unit} {signal+1*slot+2n} {level+1*unit}
++ {signal+2*slot} {level+1*unit} {signal+2*slot+2n} {level+4*unit}
++ {signal+3*slot} {level+4*unit} {signal+3*slot+2n} {level+0*unit}
++ {signal+4*slot} {level+0*unit} {signal+4*slot+2n} {level+7*unit}
++ {signal+5*slot} {level+7*unit} {signal+5*slot+2n} {level+2*unit}
++ {signal+6*slot} {level+2*unit} {signal+6*slot+2n} {level+5*unit}
++ {signal+7*slot} {level+5*unit} {signal+7*slot+2n} {level+3*unit})
+ramp amp in 1k
 
 * -----------------------------------------------------------------------------
-* Two CMS paths on one sequencer, each with its buffer and ADC load
+* CMS path, buffer and ADC load behind a transmission gate that tracks while
+* sample is high
 * -----------------------------------------------------------------------------
 
-xstair in_stair x_stair vcm vdd vddh 0 out_stair cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8
-+ cms_path
-xbufstair x_stair out_stair vddh 0 vbp_buf vbpc_buf out_buffer
+xpath in x vcm vdd vddh 0 out cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8 cms_path
+xbuffer x out vddh 0 vbp_buf vbpc_buf out_buffer
 
-xdark in_dark x_dark vcm vdd vddh 0 out_dark cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8
-+ cms_path
-xbufdark x_dark out_dark vddh 0 vbp_buf vbpc_buf out_buffer
-
-* ADC sampling loads behind transmission gates that track while sample is high
 xlsadc  sample adc_on vdd vddh 0 level_shifter
 xinvadc sample_bar sample vdd 0 sg13g2_inv_1
 xlsadcb sample_bar adc_off vdd vddh 0 level_shifter
-xmstairn out_stair adc_on adc_stair 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xmstairp out_stair adc_off adc_stair vddh sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-xcstair  adc_stair 0 cap_cmim w=25.8u l=25.8u
-xmdarkn  out_dark adc_on adc_dark 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xmdarkp  out_dark adc_off adc_dark vddh sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-xcdark   adc_dark 0 cap_cmim w=25.8u l=25.8u
+xmadcn  out adc_on adc 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xmadcp  out adc_off adc vddh sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+xcadc   adc 0 cap_cmim w=25.8u l=25.8u
 
 * XSPICE cuts the transient tolerance to 1 unless told otherwise
 .option xtrtol=7
@@ -139,19 +110,13 @@ xcdark   adc_dark 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(in_stair) v(x_stair) v(out_stair) v(in_dark) v(x_dark) v(out_dark) v(vcm) v(sample)
-+ v(xstair.s0) v(xstair.s1) v(xstair.s2) v(xstair.s3) v(xstair.s4) v(xstair.s5) v(xstair.s6)
-+ v(xstair.s7) v(xstair.s8)
-+ v(xdark.s0) v(xdark.s1) v(xdark.s2) v(xdark.s3) v(xdark.s4) v(xdark.s5) v(xdark.s6)
-+ v(xdark.s7) v(xdark.s8)
+save v(in) v(x) v(out) v(vcm) v(sample)
++ v(xpath.s0) v(xpath.s1) v(xpath.s2) v(xpath.s3) v(xpath.s4) v(xpath.s5) v(xpath.s6)
++ v(xpath.s7) v(xpath.s8)
 * one line from power-up: zero + 1362 cycles
 tran 5n 28.8u
 linearize
-wrdata cms_wave.txt v(in_stair) v(x_stair) v(out_stair) v(in_dark) v(x_dark) v(out_dark) v(vcm)
-+ v(sample)
-+ v(xstair.s0) v(xstair.s1) v(xstair.s2) v(xstair.s3) v(xstair.s4) v(xstair.s5) v(xstair.s6)
-+ v(xstair.s7) v(xstair.s8)
-+ v(xdark.s0) v(xdark.s1) v(xdark.s2) v(xdark.s3) v(xdark.s4) v(xdark.s5) v(xdark.s6)
-+ v(xdark.s7) v(xdark.s8)
+wrdata cms_wave.txt v(in) v(x) v(out) v(vcm) v(sample)
++ v(xpath.s0) v(xpath.s1) v(xpath.s2) v(xpath.s3) v(xpath.s4) v(xpath.s5) v(xpath.s6)
++ v(xpath.s7) v(xpath.s8)
 .endc
-.end

@@ -4,7 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
-source [file join $root tcl line.tcl]
+source [file join $root tcl bench.tcl]
 
 # -----------------------------------------------------------------------------
 # Levels
@@ -52,7 +52,7 @@ proc run {name deck} {
     write_file $path $deck
     set status [catch {exec ngspice -b $path 2>@1} log]
     write_file [file join $folder $name.log] $log
-    if {$status || [set reason [line::ngspice_error $log]] ne ""} {
+    if {$status || [set reason [bench::ngspice_error $log]] ne ""} {
         measure::fail "noise bench: ngspice failed in $name: [expr {$status ? "exit status non-zero" : $reason}]; see $name.log"
     }
     return $log

@@ -82,6 +82,9 @@ marked open where no fix has landed. Figures are from schematic simulations at t
    * - the cms bench took 10 to 12 minutes at tt
      - the trapezoid clock's breakpoints
      - a sine clock with a 5 ns time step, as in the line bench
+   * - the cms bench still took 7.5 minutes at ss_cold in a whole sign-off run
+     - both cases, with 20 level shifters, in one ngspice run on a loaded machine
+     - the staircase and the dark case run as two ngspice runs side by side
    * - the first cms deck stopped at once
      - brace expressions in the tran command of a control section
      - numbers in the control section

@@ -20,14 +20,6 @@ namespace eval line {
     variable lead 10e-9
 }
 
-# The first line of an ngspice log that makes its results worthless, or ""
-proc line::ngspice_error {log} {
-    if {[regexp -line -nocase {^\s*(error\y.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*mismatched.*)$} $log match]} {
-        return [string trim $match]
-    }
-    return ""
-}
-
 # Sampling instants: a bus switch opening while the track switch is closed
 proc line::holds {table level from to} {
     set found {}

@@ -93,20 +93,4 @@ test line-missing-sample {a missing sampling instant fails} -body {
     line::analyse [line_table holds 3]
 } -returnCodes error -match glob -result {o2g16: 3 sampling instants, not 4}
 
-test log-clean {a clean ngspice log has no error} -body {
-    line::ngspice_error "No. of Data Rows : 13393\npower_mw = 0.346\nNote: Simulation executed from .control section"
-} -result {}
-
-test log-error {an error line is found, whatever its case} -body {
-    line::ngspice_error "Circuit: line\nERROR: no such vector busy\nNo. of Data Rows : 2"
-} -result {ERROR: no such vector busy}
-
-test log-timestep {a time step too small is an error} -body {
-    line::ngspice_error "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06"
-} -result {doAnalyses: TRAN:  Timestep too small; time = 1.2e-06}
-
-test log-word {a word that only starts with error is no error} -body {
-    line::ngspice_error "errorless_gain = 3"
-} -result {}
-
 cleanupTests

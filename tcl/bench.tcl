@@ -1,0 +1,83 @@
+# =============================================================================
+# bench.tcl: decks of the command benches, run side by side
+# =============================================================================
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# The first line of an ngspice log that makes its results worthless, or ""
+proc bench::ngspice_error {log} {
+    if {[regexp -line -nocase {^\s*(error\y.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*mismatched.*)$} $log match]} {
+        return [string trim $match]
+    }
+    return ""
+}
+
+# A deck with every project include read in and $ROOT replaced, as signoff
+# does for plain decks
+proc bench::expand {path} {
+    variable root
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split [string map [list {$ROOT} $root] $text] "\n"] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name] && [file pathtype $name] eq "relative"} {
+            lappend lines [expand [file join [file dirname $path] $name]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# One deck in its folder: the bench's title, the corner's models and
+# parameters, the cells, the kit's standard cells, extra cards, the body
+proc bench::compose {source folder {extra {}}} {
+    global env
+    file mkdir $folder
+    set body [split [expand $source] "\n"]
+    set deck [file join $folder [file rootname [file tail $source]].sp]
+    set channel [open $deck w]
+    puts $channel [lindex $body 0]
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    foreach card $extra {
+        puts $channel $card
+    }
+    puts $channel [join [lrange $body 1 end] "\n"]
+    puts $channel ".end"
+    close $channel
+    return $deck
+}
+
+# Run decks side by side, each in its own folder. Returns each run's log by
+# name; a failed run stops the others and fails the bench.
+proc bench::run {decks} {
+    set running {}
+    dict for {name deck} $decks {
+        set pipe [open "|sh -c [list "cd [file dirname $deck] && exec ngspice -b [file tail $deck]"] 2>@1" r]
+        dict set running $name $pipe
+    }
+    set logs {}
+    dict for {name pipe} $running {
+        set log [read $pipe]
+        set status [catch {close $pipe}]
+        set channel [open [file join [file dirname [dict get $decks $name]] $name.log] w]
+        puts $channel $log
+        close $channel
+        set reason [expr {$status ? "exit status non-zero" : [ngspice_error $log]}]
+        if {$reason ne ""} {
+            dict for {other handle} $running {
+                if {$other ne $name} {
+                    catch {exec kill {*}[pid $handle]}
+                }
+            }
+            error "ngspice failed in $name: $reason; see $name.log"
+        }
+        dict set logs $name $log
+    }
+    return $logs
+}

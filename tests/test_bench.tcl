@@ -1,0 +1,48 @@
+# =============================================================================
+# test_bench.tcl: ngspice log checks and deck expansion of the command benches
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl bench.tcl]
+
+test log-clean {a clean ngspice log has no error} -body {
+    bench::ngspice_error "No. of Data Rows : 13393\npower_mw = 0.346\nNote: Simulation executed from .control section"
+} -result {}
+
+test log-error {an error line is found, whatever its case} -body {
+    bench::ngspice_error "Circuit: line\nERROR: no such vector busy\nNo. of Data Rows : 2"
+} -result {ERROR: no such vector busy}
+
+test log-timestep {a time step too small is an error} -body {
+    bench::ngspice_error "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 1.2e-06}
+
+test log-word {a word that only starts with error is no error} -body {
+    bench::ngspice_error "errorless_gain = 3"
+} -result {}
+
+test expand-include {a project include is read in and $ROOT replaced} -body {
+    set folder [makeDirectory expand]
+    set channel [open [file join $folder inner.sp] w]
+    puts $channel "r1 a b 1k\n.model m d is=1e-15 path=\$ROOT/build"
+    close $channel
+    set channel [open [file join $folder outer.sp] w]
+    puts $channel "title\n.include inner.sp\n.include /opt/kit/models.lib"
+    close $channel
+    set text [bench::expand [file join $folder outer.sp]]
+    list [string match "*r1 a b 1k*" $text] [string match "*path=$bench::root/build*" $text] \
+        [string match "*.include /opt/kit/models.lib*" $text] [string match "*.include inner.sp*" $text]
+} -result {1 1 1 0}
+
+test expand-missing {a missing include fails} -body {
+    set folder [makeDirectory expand_missing]
+    set channel [open [file join $folder outer.sp] w]
+    puts $channel "title\n.include nothere.sp"
+    close $channel
+    bench::expand [file join $folder outer.sp]
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests
