@@ -82,6 +82,10 @@ marked open where no fix has landed. Figures are from schematic simulations at t
    * - the cms bench took 10 to 12 minutes at tt
      - the trapezoid clock's breakpoints
      - a sine clock with a 5 ns time step, as in the line bench
+   * - dark offset of 4.5 mV at tt in one run, 0.2 mV in the next
+     - the network output was read 2 ns before the strobe on a 5 ns time grid, so the kick of
+       the ADC switch opening, coupled through the shield, leaked into the reading
+     - the output is read 10 ns before the strobe in the cms and line benches
    * - the cms bench still took 7.5 minutes at ss_cold in a whole sign-off run
      - both cases, with 20 level shifters, in one ngspice run on a loaded machine
      - the staircase and the dark case run as two ngspice runs side by side

@@ -66,7 +66,9 @@ proc cms::line {table path input output buffer halfh halfl} {
     if {[llength $subtract] != 1 || [llength $ends] != 1} {
         error "$path: no single subtraction and ADC window after the last sample"
     }
-    set read [expr {[lindex $ends 0] - 2e-9}]
+    # read ahead of the strobe: the ADC switch opening kicks OUT, and through
+    # the shield the output node, within the last time step
+    set read [expr {[lindex $ends 0] - 10e-9}]
     if {$read < [lindex $subtract 0]} {
         error "$path: the ADC window closes before the subtraction"
     }

@@ -53,7 +53,8 @@ proc line::one {table label order start strobe level} {
         lappend signal [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
     }
     set expected [measure::cms_expected $reset $signal]
-    set result [expr {[measure::at $table v(xdut.x) $strobe] - [measure::at $table v(xdut.vcm) $strobe]}]
+    set read [expr {$strobe - $lead}]
+    set result [expr {[measure::at $table v(xdut.x) $read] - [measure::at $table v(xdut.vcm) $read]}]
     set error [expr {abs($result - $expected)}]
 
     # ADC load just ahead of the strobe, before its switch opens and
@@ -69,8 +70,8 @@ proc line::one {table label order start strobe level} {
 
     # buffer gain over the subtraction step
     set before [expr {[lindex $holds end] + 100e-9}]
-    set step_in [expr {[measure::at $table v(xdut.x) $strobe] - [measure::at $table v(xdut.x) $before]}]
-    set step_out [expr {[measure::at $table v(out) $strobe] - [measure::at $table v(out) $before]}]
+    set step_in [expr {[measure::at $table v(xdut.x) $read] - [measure::at $table v(xdut.x) $before]}]
+    set step_out [expr {[measure::at $table v(out) $read] - [measure::at $table v(out) $before]}]
 
     # column source headroom while the reset samples are taken
     set headroom Inf

@@ -60,7 +60,10 @@ foreach config [lsort [glob -nocomplain signoff/*.toml]] {
         continue
     }
     puts "=== signoff run $config"
-    set channel [open "|signoff run $config 2>@1" r]
+    # The line, cms and noise benches run two ngspice each, so half the cores
+    # as jobs keep every run near its time on an idle machine.
+    set jobs [expr {max(1, [exec nproc] / 2)}]
+    set channel [open "|signoff run -j $jobs $config 2>@1" r]
     set last ""
     while {[gets $channel line] >= 0} {
         puts $line
