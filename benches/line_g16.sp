@@ -9,8 +9,7 @@ divshare line bench, two order-2 lines and an order-4 line at gain 16, from powe
 * -----------------------------------------------------------------------------
 * Schedule: starts, first cycles, and staircase steps three cycles into each
 * slot. The first line starts 3.5 us after power-up, when the column line has
-* charged. It charges the holders from 0 V and is printed apart: with 13-cycle
-* tracks the amplifier has not recovered those kicks at its samples.
+* charged. It charges the holders from 0 V and is printed apart.
 * -----------------------------------------------------------------------------
 
 .param start1  = 4.005u

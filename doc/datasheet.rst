@@ -138,9 +138,8 @@ From reset until the first subtraction, the output reset stays closed while the 
 idle, so the output node does not float at power-up. After a line the subtraction switch stays
 closed until the next line, and the output reset closes two cycles into that line.
 
-The first line after power-up charges the holders from 0 V. At gain 16 its 13-cycle tracks do
-not let the amplifier recover those kicks before the samples, and its result is off by several
-millivolts; from the second line on the holders start near the column's levels.
+The first line after power-up charges the holders from 0 V. The line bench prints its error
+apart (error_first_o2g16_mv, 0.32 mV at tt).
 
 In a slot the track switch and one holder switch close at cycle 0. The holder opens at cycle
 56 (gain 64) or 13 (gain 16), which is the sampling instant, and the track switch one cycle
@@ -152,7 +151,7 @@ and the output node.
 ==============
 
 The plot below shows one order-8 gain-64 line at tt from the schematic netlists, taken from the
-CI run on commit 5d4a663 by `make plots`. The amplifier output steps through the staircase of
+CI run on commit 5bf9888 by `make plots`. The amplifier output steps through the staircase of
 the reset and signal samples, dips as each holder connects, and the network output falls from
 VCM to VCM + D at the subtraction.
 

@@ -25,19 +25,19 @@ section 3, at tt and at the worst corner of that run.
      - high
      - 1 pF holders. The MIM plate parasitics are drawn in cms_net, and the bottom plate of
        the series holder sits on a shield driven by the buffer output.
-     - cms bench, gain_error_pct: -0.21 % at tt, worst -0.34 % (ff_hot)
+     - cms bench, gain_error_pct: -0.10 % at tt, worst -0.46 % (ff_cold)
    * - R2
      - Releasing the output node from VCM leaves -2.5 to -3.8 mV of offset.
      - high
      - a half-size dummy switch in antiphase on the output node
-     - cms bench dark case, dark_offset_mv: +0.51 mV at tt, worst +0.74 mV (ss_cold)
+     - cms bench dark case, dark_offset_mv: +0.23 mV at tt, worst +0.88 mV (ff_cold)
    * - R3
      - A follower with its well on VDDH has a gain near 0.80 and a level shift that moves
        0.2 V over corners.
      - high
      - CMS figures are read at the cms_net output; out_buffer has its well on its output and
        a cascoded source
-     - line bench, buffer_gain: 0.993 at tt, 0.991 to 0.996 over the corners
+     - line bench, buffer_gain: 0.994 at tt, 0.993 to 0.995 over the corners
    * - R4
      - Autozero at unity feedback at ss_cold and 1.08 V sits at or below the output floor.
      - high
@@ -70,13 +70,13 @@ section 3, at tt and at the worst corner of that run.
      - Holder injection that depends on the held level moves the result by 0.6 mV at 500 fF.
      - medium
      - 1 pF holders, budgeted with its sign
-     - cms bench, error_mv: 0.43 mV at tt, worst 0.69 mV (ff_hot); 1.02 mV worst of eight mismatch samples
+     - cms bench, error_mv: 0.20 mV at tt, worst 0.92 mV (ff_cold); 0.68 mV worst of eight mismatch samples
    * - R10
      - The whole chain in the cms bench and eight mismatch samples take about 45 minutes of
        wall time on two cores.
      - medium
      - the cms bench drives cms_net from a source with the amplifier's output impedance
-     - CI prints its wall time: the whole sign-off run took 20.5 minutes on eight cores
+     - CI prints its wall time: the CI run took 20 minutes on eight cores, with the sign-off jobs on half of them; no bench run took over 4.1 minutes
 
 Five further faults were suspected but not shown. Each has its printed figure.
 
@@ -101,7 +101,7 @@ Five further faults were suspected but not shown. Each has its printed figure.
      - not shown: the shifter flips at ss_cold with VDDH at 3.6 V down to VDD 0.85 V (fall 0.88 ns); run outside CI by signoff sim of seq_smoke
    * - break-before-make on the share bus after level-shifter skew
      - cms bench, bbm_gap_ns
-     - 15.0 ns at tt, 15.0 to 20.0 ns over the corners: one cycle less the ±5 ns by which the 5 ns time step places clock edges
+     - 17.0 ns at tt, 15.0 to 17.0 ns over the corners: one cycle less the up to 5 ns by which the 5 ns time step places clock edges
 
 2. Cases from the second review
 ===============================
@@ -136,11 +136,13 @@ checked against the built chain.
      - held; fixed. A line's time is given only when the ADC load is within 0.2 mV of its
        settled value at the strobe and the line's CMS error is within 2 mV; otherwise the bench
        prints why and no time. An order-4 line runs beside the two modes.
-     - line bench, time_o8g64_us and time_o2g16_us: 27.16 us and 6.10 us at tt; at ss_cold the order-2 gain-16 line misses its CMS error (4.8 mV) and gets no time
+     - line bench, time_o8g64_us and time_o2g16_us: 27.16 us and 6.10 us at tt, and complete lines at every corner (order-2 gain-16 CMS error at most 1.27 mV)
 
 3. Run
 ======
 
-The figures above come from `signoff run signoff/divshare.toml` on the working tree of the
-commit that added this table (2026-12-21, eight cores), simulating the schematic netlists. The
-README's results table comes from the CI run of the same configuration.
+The figures above come from the CI run (.ci/run on a clean clone, eight cores) of commit
+5bf9888, which simulated the schematic netlists. The README's results table comes from the same
+run. The level-shifter crossing case was run outside CI, by `signoff sim` of the seq_smoke bench
+at tt and ss_cold.
+

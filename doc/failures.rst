@@ -152,15 +152,17 @@ marked open where no fix has landed. Figures are from schematic simulations at t
    * - order-2 and order-4 lines at gain 16 missed by 2.5 to 10.6 mV
      - a track or share through C5 returns its charge through VCM; the 5 uA VCM follower
        had not recovered the dip by the end of a 13-cycle gain-16 track, so C5 kept it
-       (21.6 pF on VCM made it worse: the follower then recovered more slowly still)
+       (21.6 pF on VCM made it worse: the follower then recovered more slowly still). Part of
+       the miss was the reading of the output on the strobe, listed below.
      - a 40 uA VCM follower with 5.4 pF (order-4 gain-16 error 0.30 mV at tt)
    * - the output node floated up to 2.4 V at power-up and the first line's reset kicked VCM
      - the output reset was open from reset until the first line
      - the sequencer keeps the output reset closed while idle until the first subtraction
-   * - the first gain-16 line after power-up is off by 4.2 mV at tt
-     - its tracks charge the holders from 0 V, and 13 cycles do not let the amplifier recover
-       those kicks before the samples
-     - open; the line bench prints it apart and judges the gain-16 lines that follow it
+   * - the first gain-16 line after power-up read 4.2 mV off at tt, and the order-2 line
+       4.8 mV at ss_cold
+     - the measurement: the network output was read at the strobe, on the kick of the ADC
+       switch opening
+     - the output is read 10 ns before the strobe (0.32 mV and 0.14 mV)
    * - order-8 line at ss_hot read D as -26 to -40 mV, the amplifier at its floor
      - a 0.45 um reset device in the sense-node model leaked the node back up at 125 C, so COL
        crept up after autozero
