@@ -60,10 +60,10 @@ proc line::one {table label order start strobe level} {
     # ADC load just ahead of the strobe, before its switch opens and
     # injects, against the buffer output once settled
     set final [measure::at $table v(out) [expr {$strobe + $final_delay}]]
-    set held [measure::at $table v(adc) [expr {$strobe - $lead}]]
+    set held [measure::at $table v(adc) $read]
     set settled $start
     foreach time [dict get $table [dict get $table _scale]] value [dict get $table v(adc)] {
-        if {$time >= $start && $time <= $strobe && abs($value - $final) > $adc_tolerance} {
+        if {$time >= $start && $time <= $read && abs($value - $final) > $adc_tolerance} {
             set settled $time
         }
     }
