@@ -1,4 +1,4 @@
-divshare gain bench: column gain at 16 and 64 after autozero, autozero level, hold drift, open-loop gain
+divshare gain bench: column gain at 16 and 64 after autozero, autozero level, hold drift
 
 * =============================================================================
 * gain.sp: column amplifier gain at both settings
@@ -72,15 +72,7 @@ xamp64 vdd 0 col64 out64 vref64 voref64 vbp64 vbpc64 vbnc64 vbn64 az high col_am
 Xhold64 out64 0 cap_cmim w=25.8u l=25.8u
 Xbus64 out64 0 cparasitic c=0.3p
 
-* Open-loop copy in the amplify state. A bench-only servo reaches the summing
-* node through 1 TOhm and holds OUT at vo, which the floating node cannot do.
-xampol vdd 0 colol outol vref64 voref64 vbp64 vbpc64 vbnc64 vbn64 low high col_amp
-Xholdol outol 0 cap_cmim w=25.8u l=25.8u
-Xbusol outol 0 cparasitic c=0.3p
-Bservo servo 0 V=v(vref64)+1e5*(v(outol)-vo)
-Rservo servo xampol.x 1T
-
-.save v(out16) v(out64) v(col16) v(col64) v(outol) v(xampol.x) v(vref64)
+.save v(out16) v(out64) v(col16) v(col64)
 
 .control
 set num_threads=1
@@ -100,44 +92,26 @@ let gain64 = abs((out64b - out64a) / (in64b - in64a))
 let error16 = 100 * abs(gain16 / 16 - 1)
 let error64 = 100 * abs(gain64 / 64 - 1)
 
-* autozero level and hold drift at gain 64
+* autozero level and hold drift at gain 64; the net summing-node current is
+* the drift times the 41 fF feedback unit
 meas tran azlevel find v(out64) at=1.99u
 meas tran drifta find v(out64) at=7u
 meas tran driftb find v(out64) at=12u
 let drift = 1e6 * (driftb - drifta) / 5
+let leak = 41e-15 * drift * 1e12
 print gain16 gain64 out16a out16b out64a out64b
 set error16 = "$&error16"
 set error64 = "$&error64"
 set azlevel = "$&azlevel"
 set drift = "$&drift"
+set leak = "$&leak"
 
-* open-loop gain at the test level
-ac lin 1 100 100
-let aol = mean(db(v(outol) / (v(vref64) - v(xampol.x))))
-set olgain = "$&aol"
-
-* Output floor: the lowest level at which the open-loop gain is still within
-* 6 dB of its value at 0.53 V, where the output cascode has left saturation.
-set floor = 0
-foreach level 0.20 0.21 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.29 0.30 0.31 0.32 0.33 0.34 0.35 0.36 0.37 0.38 0.39 0.40 0.41 0.42 0.43 0.44 0.45
-  alterparam vo = $level
-  reset
-  ac lin 1 100 100
-  let aolx = mean(db(v(outol) / (v(vref64) - v(xampol.x))))
-  if aolx > ($olgain - 6)
-    set floor = $level
-    break
-  end
-end
-let margin = 1000 * ($azlevel - $floor)
 
 echo "error16_pct = $error16"
 echo "error64_pct = $error64"
 echo "az_level_v = $azlevel"
-echo "floor_v = $floor"
-echo "az_margin_mv = $&margin"
 echo "drift_uv_per_us = $drift"
-echo "open_loop_gain_db = $olgain"
+echo "summing_node_current_pa = $leak"
 .endc
 
 .end

@@ -25,11 +25,11 @@ C {lab_pin.sym} 220 530 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 590 0 1 {name=l4 lab=tail}
 T {tail, 18 x the bias leg density: 90 uA} 260 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 560 0 0 {name=M1 l=0.2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 560 0 0 {name=l5 lab=VREF}
+C {lab_pin.sym} 600 560 0 0 {name=l5 lab=vrh}
 C {lab_pin.sym} 640 560 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 640 530 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 640 590 0 1 {name=l8 lab=fl}
-T {input pair in its own n-well on tail, wide and short for gm with little gate area} 680 500 0 0 0.2 0.2 {}
+T {input pair in its own n-well on tail, wide and short for gm with little gate area; gate on the held VREF} 680 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=M2 l=0.2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 560 0 0 {name=l9 lab=X}
 C {lab_pin.sym} 1060 560 0 1 {name=l10 lab=tail}
@@ -48,37 +48,37 @@ C {lab_pin.sym} 220 760 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 220 730 0 1 {name=l19 lab=fr}
 C {lab_pin.sym} 220 790 0 1 {name=l20 lab=VSS}
 T {fold sink 60 uA} 260 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 760 0 0 {name=MC1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 760 0 0 {name=MC1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 760 0 0 {name=l21 lab=VBNC}
 C {lab_pin.sym} 640 760 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 640 730 0 1 {name=l23 lab=ol}
 C {lab_pin.sym} 640 790 0 1 {name=l24 lab=fl}
 T {cascode of the mirror side, 15 uA} 680 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 760 0 0 {name=MC2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 760 0 0 {name=MC2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 760 0 0 {name=l25 lab=gbn}
 C {lab_pin.sym} 1060 760 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 1060 730 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 1060 790 0 1 {name=l28 lab=fr}
 T {output cascode, short to keep the fold pole high} 1100 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 760 0 0 {name=MP1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 760 0 0 {name=MP1 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 760 0 0 {name=l29 lab=ol}
 C {lab_pin.sym} 1480 760 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1480 730 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1480 790 0 1 {name=l32 lab=pl}
 T {top mirror, 15 uA per branch} 1520 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=MP2 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=MP2 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 960 0 0 {name=l33 lab=ol}
 C {lab_pin.sym} 220 960 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 220 930 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 220 990 0 1 {name=l36 lab=pr}
 T {top mirror output side} 260 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 960 0 0 {name=MPC1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 960 0 0 {name=MPC1 l=0.5u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 960 0 0 {name=l37 lab=VBPC}
 C {lab_pin.sym} 640 960 0 1 {name=l38 lab=pl}
 C {lab_pin.sym} 640 930 0 1 {name=l39 lab=pl}
 C {lab_pin.sym} 640 990 0 1 {name=l40 lab=ol}
 T {cascode, well on source for a low VSG} 680 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=MPC2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=MPC2 l=0.5u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 960 0 0 {name=l41 lab=gbp}
 C {lab_pin.sym} 1060 960 0 1 {name=l42 lab=pr}
 C {lab_pin.sym} 1060 930 0 1 {name=l43 lab=pr}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 220 1470 0 1 {name=l63 lab=gbn}
 C {lab_pin.sym} 220 1530 0 1 {name=l64 lab=VSS}
 T {long load} 260 1440 0 0 0.2 0.2 {}
 T {booster of the pMOS cascode} 40 1760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1840 0 0 {name=S1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1840 0 0 {name=S1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1840 0 0 {name=l65 lab=pl}
 C {lab_pin.sym} 220 1840 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 220 1810 0 1 {name=l67 lab=VDD}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 640 1840 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 640 1810 0 1 {name=l71 lab=spl}
 C {lab_pin.sym} 640 1870 0 1 {name=l72 lab=VSS}
 T {follower sink 1 uA} 680 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1840 0 0 {name=S2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1840 0 0 {name=S2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1840 0 0 {name=l73 lab=pr}
 C {lab_pin.sym} 1060 1840 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1060 1810 0 1 {name=l75 lab=VDD}
@@ -146,25 +146,25 @@ C {lab_pin.sym} 220 2040 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 220 2010 0 1 {name=l83 lab=tbp}
 C {lab_pin.sym} 220 2070 0 1 {name=l84 lab=VSS}
 T {booster tail 5 uA} 260 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2040 0 0 {name=R1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2040 0 0 {name=R1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 2040 0 0 {name=l85 lab=spl}
 C {lab_pin.sym} 640 2040 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 640 2010 0 1 {name=l87 lab=dbp}
 C {lab_pin.sym} 640 2070 0 1 {name=l88 lab=tbp}
 T {booster pair, holds pr at pl} 680 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2040 0 0 {name=R2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2040 0 0 {name=R2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2040 0 0 {name=l89 lab=spr}
 C {lab_pin.sym} 1060 2040 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1060 2010 0 1 {name=l91 lab=gbp}
 C {lab_pin.sym} 1060 2070 0 1 {name=l92 lab=tbp}
 T {booster pair} 1100 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2040 0 0 {name=RP1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2040 0 0 {name=RP1 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 2040 0 0 {name=l93 lab=dbp}
 C {lab_pin.sym} 1480 2040 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 1480 2010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1480 2070 0 1 {name=l96 lab=dbp}
 T {long load} 1520 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2240 0 0 {name=RP2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2240 0 0 {name=RP2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2240 0 0 {name=l97 lab=dbp}
 C {lab_pin.sym} 220 2240 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 220 2210 0 1 {name=l99 lab=VDD}
@@ -228,8 +228,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 3320 0 0 {name=SAZ l=0.13u w=1.5u ng=1 m=1 mo
 C {lab_pin.sym} 180 3320 0 0 {name=l135 lab=AZ}
 C {lab_pin.sym} 220 3320 0 1 {name=l136 lab=VSS}
 C {lab_pin.sym} 220 3290 0 1 {name=l137 lab=X}
-C {lab_pin.sym} 220 3350 0 1 {name=l138 lab=OUT}
-T {autozero short, opens first on AZ itself; low resistance keeps the X capacitance inside the unity loop} 260 3260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 3350 0 1 {name=l138 lab=tz}
+T {autozero T-switch, summing-node half: the twin of SH, so both inject and leak alike} 260 3260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 3320 0 0 {name=SR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 3320 0 0 {name=l139 lab=azd}
 C {lab_pin.sym} 640 3320 0 1 {name=l140 lab=VSS}
@@ -320,3 +320,30 @@ C {sg13g2_pr/cap_cpara.sym} 620 4600 0 0 {name=PIN model=cparasitic C=20f spicep
 C {lab_pin.sym} 620 4570 0 1 {name=l189 lab=IN}
 C {lab_pin.sym} 620 4630 0 1 {name=l190 lab=VSS}
 T {Cin bottom plates and wiring} 680 4540 0 0 0.2 0.2 {}
+T {held reference and autozero T-switch} 40 4800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4880 0 0 {name=SH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 4880 0 0 {name=l191 lab=AZ}
+C {lab_pin.sym} 220 4880 0 1 {name=l192 lab=VSS}
+C {lab_pin.sym} 220 4850 0 1 {name=l193 lab=VREF}
+C {lab_pin.sym} 220 4910 0 1 {name=l194 lab=vrh}
+T {samples VREF with autozero; same size and edge as SAZ} 260 4820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4880 0 0 {name=SAZO l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 4880 0 0 {name=l195 lab=AZ}
+C {lab_pin.sym} 640 4880 0 1 {name=l196 lab=VSS}
+C {lab_pin.sym} 640 4850 0 1 {name=l197 lab=tz}
+C {lab_pin.sym} 640 4910 0 1 {name=l198 lab=OUT}
+T {output half of the T-switch, twice as wide to keep the unity-loop resistance} 680 4820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 4880 0 0 {name=SAZT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 4880 0 0 {name=l199 lab=azdb}
+C {lab_pin.sym} 1060 4880 0 1 {name=l200 lab=VSS}
+C {lab_pin.sym} 1060 4850 0 1 {name=l201 lab=tz}
+C {lab_pin.sym} 1060 4910 0 1 {name=l202 lab=VREF}
+T {ties the T node to VREF while amplifying, so SAZ sees no drain-source voltage} 1100 4820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 4880 0 0 {name=CH[67:0] model=cap_cmim w=5.16u l=5.16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 4850 0 1 {name=l203 lab=vrh}
+C {lab_pin.sym} 1460 4910 0 1 {name=l204 lab=VSS}
+T {68 Cu, as on the summing node, so gate current droops both gates alike} 1520 4820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 5080 0 0 {name=PH model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 5050 0 1 {name=l205 lab=vrh}
+C {lab_pin.sym} 200 5110 0 1 {name=l206 lab=VSS}
+T {held-node wiring, as PX} 260 5020 0 0 0.2 0.2 {}
