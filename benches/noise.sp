@@ -10,7 +10,10 @@ divshare noise bench: amplify phase at gain 64, .noise weighted by the CMS trans
 
 .subckt column COL AOUT IREF VDD VDDH VSS AZ G64
 xbias   IREF VDD VDDH VSS vbn vbnc vbp vbpc vbp_col vbpc_col vbp_buf vbpc_buf vref voref vcm bias_tree
-xsource VDDH COL vbpc_col vbp_col col_source
+xinv    az_n AZ VDD VSS sg13g2_inv_1
+xls     az_n hold VDD VDDH VSS level_shifter
+xlsn    AZ hold_n VDD VDDH VSS level_shifter
+xsource VDDH COL vbpc_col vbp_col hold hold_n col_source
 xamp    VDD VSS COL AOUT vref voref vbp vbpc vbnc vbn AZ G64 col_amp
 .ends column
 
@@ -66,6 +69,13 @@ vhold sum_level 0 0
 rsum  sum_level xdut.xamp.x 1T noisy=0
 rfb   aout xdut.xamp.x 1T noisy=0
 
+* The held reference floats as well. Its path is set so that the node sits at
+* its transient level with the gate current flowing.
+vheld held_level 0 0
+rheld held_level xdut.xamp.vrh 1T noisy=0
+vgate gate_level 0 0
+rgate gate_level xdut.xsource.vbh 10G noisy=0
+
 * -----------------------------------------------------------------------------
 * Operating point, gain and noise densities
 * -----------------------------------------------------------------------------
@@ -85,15 +95,34 @@ set wr_vecnames
 * level far less than one to one at hot corners.
 option itl1=500
 set current = 0
+* The held node's source is moved by the same rule: its offset from the node
+* is the gate current times the path, so it scales with each step. The column
+* source's held gate takes a fixed 10 GOhm path: with 1 pF its pole lies near
+* 16 Hz, far below the CMS band, and its junction leakage moves it little.
+set held = $held_transient
+set gate = $gate_transient
+set last_resistance = 1e9
 foreach resistance 1e9 1e10 1e11 3e11 1e12
   alter rsum resistance = $resistance
   alter rfb resistance = $resistance
+  alter rheld resistance = $resistance
+  if $resistance > $last_resistance
+    let nextheld = ($held_transient) + (($held) - v(xdut.xamp.vrh)) * ($resistance) / ($last_resistance)
+    set held = "$&nextheld"
+  end
+  set last_resistance = $resistance
   let next = 2 * ($sum_transient) - ($out_transient) - ($current) * ($resistance)
   set hold = "$&next"
   set previous = 0
   repeat 10
     alter vhold dc = $hold
+    alter vheld dc = $held
+    alter vgate dc = $gate
     op
+    let nextheld = ($held_transient) + ($held) - v(xdut.xamp.vrh)
+    set held = "$&nextheld"
+    let nextgate = ($gate_transient) + ($gate) - v(xdut.xsource.vbh)
+    set gate = "$&nextgate"
     let error = v(aout) - ($out_transient)
     let current = -(($hold) + v(aout) - 2 * v(xdut.xamp.x)) / ($resistance)
     set current = "$&current"
@@ -117,10 +146,14 @@ foreach resistance 1e9 1e10 1e11 3e11 1e12
 end
 let op_error = 1000 * (v(aout) - $out_transient)
 let sum_error = 1000 * (v(xdut.xamp.x) - $sum_transient)
+let held_error = 1000 * (v(xdut.xamp.vrh) - $held_transient)
+let gate_error = 1000 * (v(xdut.xsource.vbh) - $gate_transient)
 * current into the summing node, in pA across the 1 TOhm paths
 let sum_current = -(($hold) + v(aout) - 2 * v(xdut.xamp.x))
 echo "op_error_mv = $&op_error"
 echo "sum_error_mv = $&sum_error"
+echo "held_error_mv = $&held_error"
+echo "gate_error_mv = $&gate_error"
 echo "sum_current_pa = $&sum_current"
 echo "out_level_v = $out_transient"
 echo "hold_level_v = $hold"

@@ -42,6 +42,7 @@ proc split_bench {} {
     set circuit [list [lindex $lines 0] \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
+        ".include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
         {*}[lrange $lines 1 $start-1]]
     return [list [join $circuit "\n"] [lrange $lines $start+1 $stop-1]]
 }
@@ -76,15 +77,19 @@ lassign [split_bench] circuit control
 set log [run noise_transient [join [list $circuit \
     ".control" \
     "set num_threads=1" \
-    "save v(aout) v(xdut.xamp.x)" \
+    "save v(aout) v(xdut.xamp.x) v(xdut.xamp.vrh) v(xdut.xsource.vbh)" \
     "tran 2n $end" \
     "meas tran out_level find v(aout) at=$end" \
     "meas tran sum_level find v(xdut.xamp.x) at=$end" \
+    "meas tran held_level find v(xdut.xamp.vrh) at=$end" \
+    "meas tran gate_level find v(xdut.xsource.vbh) at=$end" \
     "wrnodev transient.ic" \
     ".endc" \
     ".end"] "\n"]]
 set out [value $log out_level transient]
 set sum [value $log sum_level transient]
+set held [value $log held_level transient]
+set gate [value $log gate_level transient]
 
 # The operating point does not converge from scratch (the bias tree has a
 # zero-current solution), so it starts from the transient node voltages.
@@ -108,10 +113,12 @@ set log [run noise [join [list $circuit \
     ".control" \
     "set out_transient = $out" \
     "set sum_transient = $sum" \
+    "set held_transient = $held" \
+    "set gate_transient = $gate" \
     {*}$control \
     ".endc" \
     ".end"] "\n"]]
-foreach name {op_error_mv sum_error_mv sum_current_pa out_level_v hold_level_v column_gain} {
+foreach name {op_error_mv sum_error_mv held_error_mv gate_error_mv sum_current_pa out_level_v hold_level_v column_gain} {
     measure::figure $name [value $log $name noise]
 }
 

@@ -7,8 +7,11 @@
 * bias
 xbias IREF VDD VDDH VSS VBN VBNC VBP VBPC VBP_COL VBPC_COL VBP_BUF VBPC_BUF VREF VOREF VCM bias_tree
 
-* column current source
-xsource VDDH COL VBPC_COL VBP_COL col_source
+* column current source; its gate is held from the autozero release on
+xhold_inv AZ_N AZ VDD VSS sg13g2_inv_1
+xhold_ls  AZ_N HOLD VDD VDDH VSS level_shifter
+xhold_lsn AZ HOLD_N VDD VDDH VSS level_shifter
+xsource VDDH COL VBPC_COL VBP_COL HOLD HOLD_N col_source
 
 * column amplifier
 xamp VDD VSS COL AOUT VREF VOREF VBP VBPC VBNC VBN AZ G64 col_amp
