@@ -74,7 +74,11 @@ lassign [split_bench] circuit control
 # Transient from power-up, through the autozero release
 # -----------------------------------------------------------------------------
 
-set log [run noise_transient [join [list $circuit \
+# The transient runs without the bench-only DC paths, which would drain the
+# held nodes towards their 0 V sources.
+set free [join [lsearch -all -inline -not -regexp [split $circuit "\n"] {(?i)^(vhold|rsum|rfb|vheld|rheld|vgate|rgate)\s}] "\n"]
+
+set log [run noise_transient [join [list $free \
     ".control" \
     "set num_threads=1" \
     "save v(aout) v(xdut.xamp.x) v(xdut.xamp.vrh) v(xdut.xsource.vbh)" \

@@ -3,10 +3,12 @@
 # =============================================================================
 
 namespace eval noise {
-    # order-8 gain-64 line: 68-cycle slots, 80-cycle transfer window, 20 ns cycle
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # order-8 gain-64 line; sample spacing and gap come from the sequencer
     variable order   8
-    variable spacing 1.36e-6
-    variable gap     2.96e-6
+    variable spacing {}
+    variable gap     {}
 
     # holder capacitance and the kT/C terms at the network output: both
     # averages (one kT/C each, sampling and sharing together), the output
@@ -21,6 +23,42 @@ namespace eval noise {
         col_amp_uv    {onoise_*xdut.xamp.*}
         bias_tree_uv  {onoise_*xdut.xbias.*}
     }
+}
+
+# Sample spacing and the gap from the last reset sample to the first signal
+# sample at gain 64, from the sequencer's window lengths and the benches' clock
+proc noise::plan {rtl deck} {
+    foreach path [list $rtl $deck] {
+        if {![file readable $path]} {
+            error "no file at $path"
+        }
+    }
+    set channel [open $rtl r]
+    set logic [read $channel]
+    close $channel
+    foreach name {slot_len transfer_len} {
+        if {![regexp "\\y$name\\s*=\\s*gain_next\\s*\\?\\s*8'd(\\d+)\\s*:" $logic -> cycles($name)]} {
+            error "$rtl sets no gain-64 $name"
+        }
+    }
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -nocase {^\.param\s+cycle\s*=\s*([0-9.eE+-]+)(n|u)?\s*$} $text -> number unit]
+            || ![string is double -strict $number] || $number <= 0} {
+        error "$deck sets no clock cycle"
+    }
+    set period [expr {$number * ([string tolower $unit] eq "u" ? 1e-6 : ($unit eq "" ? 1.0 : 1e-9))}]
+    return [dict create cycle $period \
+        spacing [expr {$cycles(slot_len) * $period}] \
+        gap [expr {($cycles(slot_len) + $cycles(transfer_len)) * $period}]]
+}
+
+namespace eval noise {
+    set plan [plan [file join $root rtl cms_sequencer.sv] [file join $root benches line_chain.sp]]
+    set spacing [dict get $plan spacing]
+    set gap [dict get $plan gap]
+    unset plan
 }
 
 # wrdata puts vector names with spaces in the header (the resistor parts read
@@ -161,8 +199,10 @@ proc noise::referred {low middle high gain kelvin} {
         dict set sums $name 0.0
     }
     dict set sums other_uv 0.0
+    set each {}
     foreach device [devices $low] {
         set power [expr {[weighted $low $middle $high $device] ** 2}]
+        lappend each [list $device [expr {1e6 * sqrt($power) / $gain}]]
         set block other_uv
         foreach {name pattern} $blocks {
             if {[string match -nocase $pattern $device]} {
@@ -175,5 +215,13 @@ proc noise::referred {low middle high gain kelvin} {
     dict for {name power} $sums {
         dict set result $name [expr {1e6 * sqrt($power) / $gain}]
     }
+    dict set result devices [lsort -real -decreasing -index 1 $each]
     return $result
+}
+
+# Instance path of a device column, as the netlist names it
+proc noise::device_name {column} {
+    regsub {^onoise_} $column {} name
+    regsub {\.n?sg13_\w+$} $name {} name
+    return $name
 }

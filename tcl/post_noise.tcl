@@ -21,8 +21,20 @@ if {[catch {
 } message]} {
     measure::fail "noise bench: $message"
 }
-puts "noise: an estimate from .noise weighted by the CMS transfer function (order 8, 1.36 us spacing, its mean above 2 MHz), plus kT/C, referred to the column input"
-puts "noise: operating point held at the transient levels by bench-only noiseless 1 TOhm paths at the summing node"
+puts [format "noise: an estimate from .noise weighted by the CMS transfer function (order %d, %.3g us spacing, %.3g us gap, its mean above 2 MHz), plus kT/C, referred to the column input" \
+    $noise::order [expr {$noise::spacing * 1e6}] [expr {$noise::gap * 1e6}]]
+puts "noise: operating point held at the transient levels by bench-only noiseless paths: 1 TOhm at the summing node and the held reference, 10 GOhm at the column source's held gate"
 dict for {name value} $result {
-    measure::figure $name $value
+    if {$name ne "devices"} {
+        measure::figure $name $value
+    }
+}
+
+# five largest devices
+set rank 0
+foreach pair [lrange [dict get $result devices] 0 4] {
+    lassign $pair device value
+    incr rank
+    puts [format "noise: device %d is %s with %.3g uV rms" $rank [noise::device_name $device] $value]
+    measure::figure device${rank}_uv $value
 }
