@@ -1,0 +1,248 @@
+# =============================================================================
+# stability.tcl: loop breaks in cell copies, loop gain margins
+# =============================================================================
+
+namespace eval stability {
+    # Bench-only break elements: DC closed, open above a millihertz
+    variable break_inductance 1G
+    variable break_capacitance 1
+
+    variable mos_models {^sg13_(lv|hv)_(n|p)mos$}
+}
+
+# -----------------------------------------------------------------------------
+# Netlist cards
+# -----------------------------------------------------------------------------
+
+# Cards of a SPICE text, continuation lines joined, comments and blanks dropped
+proc stability::cards {text} {
+    set cards {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $cards]} {
+                error "continuation line before any card: '$line'"
+            }
+            lset cards end "[lindex $cards end] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend cards $line
+    }
+    return $cards
+}
+
+# The cards of one subcircuit, its .subckt and .ends cards included
+proc stability::subckt {cards cell} {
+    set start -1
+    set index 0
+    foreach card $cards {
+        set words [regexp -all -inline {\S+} $card]
+        if {[string equal -nocase [lindex $words 0] .subckt]
+                && [string equal -nocase [lindex $words 1] $cell]} {
+            if {$start >= 0} {
+                error "subcircuit $cell is defined twice"
+            }
+            set start $index
+        } elseif {$start >= 0 && [string equal -nocase [lindex $words 0] .ends]} {
+            return [lrange $cards $start $index]
+        } elseif {$start >= 0 && [string equal -nocase [lindex $words 0] .subckt]} {
+            error "subcircuit $cell holds a nested .subckt"
+        }
+        incr index
+    }
+    if {$start < 0} {
+        error "no subcircuit $cell in the netlist"
+    }
+    error "subcircuit $cell has no .ends"
+}
+
+# A MOS card as a dict of name, drain, gate, source, bulk and model, or ""
+proc stability::mos {card} {
+    variable mos_models
+    set words [regexp -all -inline {\S+} $card]
+    if {[string toupper [string index [lindex $words 0] 0]] ni {X M}} {
+        return ""
+    }
+    if {[llength $words] < 6 || ![regexp -nocase $mos_models [lindex $words 5]]} {
+        return ""
+    }
+    lassign $words name drain gate source bulk model
+    return [dict create name $name drain $drain gate $gate source $source bulk $bulk model $model]
+}
+
+# Index in the cards of the one MOS whose gate is on a net (and drain on
+# another, where given)
+proc stability::find_driven {cards gate {drain ""}} {
+    set found {}
+    set index 0
+    foreach card $cards {
+        set device [mos $card]
+        if {$device ne "" && [string equal -nocase [dict get $device gate] $gate]
+                && ($drain eq "" || [string equal -nocase [dict get $device drain] $drain])} {
+            lappend found $index
+        }
+        incr index
+    }
+    set what "gate on $gate[expr {$drain eq "" ? "" : " and drain on $drain"}]"
+    if {[llength $found] == 0} {
+        error "no MOS with its $what"
+    }
+    if {[llength $found] > 1} {
+        set names {}
+        foreach index $found {
+            lappend names [dict get [mos [lindex $cards $index]] name]
+        }
+        error "[llength $found] MOS with their $what: [join $names {, }]"
+    }
+    return [lindex $found 0]
+}
+
+# Every net named on the cards of a subcircuit, lower case
+proc stability::nets {cards} {
+    set nets {}
+    foreach card $cards {
+        foreach word [lrange [regexp -all -inline {\S+} $card] 1 end] {
+            if {[string first = $word] < 0} {
+                dict set nets [string tolower $word] 1
+            }
+        }
+    }
+    return [dict keys $nets]
+}
+
+# -----------------------------------------------------------------------------
+# Loop break
+# -----------------------------------------------------------------------------
+
+# A copy of a cell, renamed, in which the gate of the device driven by a
+# net is cut from it. An inductor closes the loop at DC and a capacitor
+# from loop_inject drives the cut gate at AC. A replica with its drain on
+# its own source keeps the gate's load on the driving net without drawing
+# current; it shows the whole channel to the source, a little more than the
+# cut device in saturation, which errs toward less margin. Three ports are
+# added: loop_inject, loop_cut and loop_probe, a copy of the driving net for
+# the bench to read.
+proc stability::cut_copy {text cell copy gate {drain ""}} {
+    variable break_inductance
+    variable break_capacitance
+    set body [subckt [cards $text] $cell]
+    set nets [nets $body]
+    if {[string tolower $gate] ni $nets} {
+        error "no net $gate in $cell"
+    }
+    foreach name {loop_inject loop_cut loop_probe} {
+        if {$name in $nets} {
+            error "$cell already has a net $name"
+        }
+    }
+    set index [find_driven $body $gate $drain]
+    set device [mos [lindex $body $index]]
+    set words [regexp -all -inline {\S+} [lindex $body $index]]
+
+    set cut [lreplace $words 2 2 loop_cut]
+    set replica [lreplace $words 0 4 [dict get $device name]_replica [dict get $device source] \
+        $gate [dict get $device source] [dict get $device bulk]]
+
+    set header [regexp -all -inline {\S+} [lindex $body 0]]
+    set lines [list [join [concat .subckt $copy [lrange $header 2 end] loop_inject loop_cut loop_probe]]]
+    for {set position 1} {$position < [llength $body] - 1} {incr position} {
+        if {$position == $index} {
+            lappend lines [join $cut] [join $replica]
+        } else {
+            lappend lines [lindex $body $position]
+        }
+    }
+    lappend lines "Lloop_break $gate loop_cut $break_inductance" \
+        "Cloop_break loop_inject loop_cut $break_capacitance" \
+        "Eloop_probe loop_probe 0 $gate 0 1" \
+        ".ends $copy"
+    return [join $lines "\n"]
+}
+
+# -----------------------------------------------------------------------------
+# Margins
+# -----------------------------------------------------------------------------
+
+# Crossover frequency and phase margin of a loop gain given as real and
+# imaginary parts against rising frequency. The loop gain must be above
+# unity and near zero phase at the lowest frequency, which catches a break
+# read with the wrong sign. Where the gain crosses unity more than once,
+# the crossing with the least margin is returned.
+proc stability::margin {frequencies reals imaginaries} {
+    set count [llength $frequencies]
+    if {$count < 3 || [llength $reals] != $count || [llength $imaginaries] != $count} {
+        error "loop gain needs at least three points of frequency, real and imaginary part"
+    }
+    set pi [expr {acos(-1)}]
+    set magnitudes {}
+    set phases {}
+    set previous ""
+    set last 0.0
+    foreach f $frequencies re $reals im $imaginaries {
+        if {$f <= $last} {
+            error "loop gain frequencies are not rising at $f Hz"
+        }
+        set last $f
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180.0} {
+                set phase [expr {$phase - 360.0}]
+            }
+            while {$phase - $previous < -180.0} {
+                set phase [expr {$phase + 360.0}]
+            }
+        }
+        lappend magnitudes [expr {hypot($re, $im)}]
+        lappend phases $phase
+        set previous $phase
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "loop gain [format %.3g [lindex $magnitudes 0]] is not above unity at [lindex $frequencies 0] Hz"
+    }
+    if {abs([lindex $phases 0]) > 45.0} {
+        error "loop gain phase [format %.1f [lindex $phases 0]] deg at [lindex $frequencies 0] Hz: the loop gain is not positive there"
+    }
+
+    set best ""
+    for {set i 1} {$i < $count} {incr i} {
+        set m0 [lindex $magnitudes $i-1]
+        set m1 [lindex $magnitudes $i]
+        if {($m0 - 1.0) * ($m1 - 1.0) > 0 || $m0 == $m1} {
+            continue
+        }
+        if {$m1 == 1.0 && $i + 1 < $count} {
+            continue
+        }
+        set x0 [expr {log([lindex $frequencies $i-1])}]
+        set x1 [expr {log([lindex $frequencies $i])}]
+        set share [expr {log($m0) / (log($m0) - log($m1))}]
+        set fc [expr {exp($x0 + $share * ($x1 - $x0))}]
+        set phase [expr {[lindex $phases $i-1] + $share * ([lindex $phases $i] - [lindex $phases $i-1])}]
+        set pm [expr {180.0 + $phase}]
+        if {$best eq "" || $pm < [dict get $best pm]} {
+            set best [dict create crossover $fc pm $pm]
+        }
+    }
+    if {$best eq ""} {
+        error "loop gain does not fall to unity below [lindex $frequencies end] Hz"
+    }
+    return $best
+}
+
+# The name and value of the least value in a dict of name and value
+proc stability::least {values} {
+    if {![dict size $values]} {
+        error "no values to pick the least of"
+    }
+    set name ""
+    dict for {key value} $values {
+        if {$name eq "" || $value < $least} {
+            set name $key
+            set least $value
+        }
+    }
+    return [list $name $least]
+}
