@@ -11,26 +11,32 @@ source [file join $root tcl stability.tcl]
 # Loops
 # -----------------------------------------------------------------------------
 
-# Main loop: broken by a bench source in series with the VREF pin, which
-# drives ref_STATE. The return is read at this net inside col_amp.
-set main_return x
-set main_states {az_light az_heavy g16_light g16_heavy g64_light g64_heavy}
-
-# Loops broken inside a copy of their cell: name, cell, the net that drives
+# Each loop is broken in a copy of its cell: name, cell, the net that drives
 # the cut gate, the cut device's drain net where the gate net alone is not
-# enough, deck, cases of the deck
-set cut_loops {
-    boost_n  col_amp   gbn      ""  stability_boost.sp {az_light az_heavy g16_light g16_heavy g64_light g64_heavy}
-    boost_p  col_amp   gbp      ""  stability_boost.sp {az_light az_heavy g16_light g16_heavy g64_light g64_heavy}
-    voref    bias_tree VOREF    ""  stability_bias.sp  {light heavy}
-    vcm      bias_tree VCM      ""  stability_bias.sp  {light heavy}
-    vbn      bias_tree VBN      n1  stability_bias.sp  {light heavy}
-    vbp      bias_tree VBP      p1  stability_bias.sp  {light heavy}
-    vbp_col  bias_tree VBP_COL  h2  stability_bias.sp  {light heavy}
-    vbp_buf  bias_tree VBP_BUF  h3  stability_bias.sp  {light heavy}
-}
+# enough, deck, cases of the deck. The main loop is cut at the summing-node
+# gate of the input pair. A source in series with VREF would move the OTA's
+# common mode too, and at ss_cold in autozero it read a negative loop gain
+# at low frequency.
+set amp_states {az_light az_heavy g16_light g16_heavy g64_light g64_heavy}
+set loops_table [list \
+    main     col_amp   X        ""  stability_amp.sp   $amp_states \
+    boost_n  col_amp   gbn      ""  stability_amp.sp   $amp_states \
+    boost_p  col_amp   gbp      ""  stability_amp.sp   $amp_states \
+    voref    bias_tree VOREF    ""  stability_bias.sp  {light heavy} \
+    vcm      bias_tree VCM      ""  stability_bias.sp  {light heavy} \
+    vbn      bias_tree VBN      n1  stability_bias.sp  {light heavy} \
+    vbp      bias_tree VBP      p1  stability_bias.sp  {light heavy} \
+    vbp_col  bias_tree VBP_COL  h2  stability_bias.sp  {light heavy} \
+    vbp_buf  bias_tree VBP_BUF  h3  stability_bias.sp  {light heavy}]
 
 set sweep "ac dec 40 10 10g"
+
+# Reference kicks: edge times, the delay at which the error is read, and the
+# references with the kick deck's net of each
+set kick_rise 3e-6
+set kick_fall 5e-6
+set kick_delay 200e-9
+set kick_nets {voref voref vcm vcm}
 
 # -----------------------------------------------------------------------------
 # Analysis cards
@@ -63,16 +69,7 @@ if {[catch {
 }
 
 set decks {}
-set saves {}
-set gains {}
-foreach state $main_states {
-    lappend saves "v(x$state.$main_return)" "v(ref_$state)"
-    dict set gains $state "v(x$state.$main_return) / (v(ref_$state) - v(x$state.$main_return))"
-}
-dict set decks main [bench::compose [file join $root benches stability.sp] [file join $folder main] \
-    [analysis "ac dec 40 100 2g" $saves $gains]]
-
-foreach {loop cell gate drain deck cases} $cut_loops {
+foreach {loop cell gate drain deck cases} $loops_table {
     set place [file join $folder $loop]
     file mkdir $place
     if {[catch {
@@ -94,6 +91,12 @@ foreach {loop cell gate drain deck cases} $cut_loops {
         [concat [list ".include [file join $place ${cell}_cut.spice]"] [analysis $sweep $saves $gains]]]
 }
 
+set kick_cards [list ".param tkick_rise = $kick_rise" ".param tkick_fall = $kick_fall" \
+    ".save [join [lmap {name net} $kick_nets {string cat v( $net )}]]" ".control" "set num_threads=1" \
+    "tran 1n [expr {$kick_fall + 2.0 * $kick_delay}]" "set wr_singlescale" "set wr_vecnames" \
+    "wrdata kick.txt [join [lmap {name net} $kick_nets {string cat v( $net )}]]" ".endc"]
+dict set decks kick [bench::compose [file join $root benches stability_kick.sp] [file join $folder kick] $kick_cards]
+
 if {[catch {bench::run $decks} message]} {
     measure::fail "stability bench: $message"
 }
@@ -102,25 +105,32 @@ if {[catch {bench::run $decks} message]} {
 # Margins
 # -----------------------------------------------------------------------------
 
-proc margins {table cases} {
+proc margins {table cases loop} {
     set result {}
     foreach case $cases {
-        dict set result $case [stability::margin [measure::column $table frequency] \
-            [measure::column $table re_$case] [measure::column $table im_$case]]
+        if {[catch {
+            dict set result $case [stability::margin [measure::column $table frequency] \
+                [measure::column $table re_$case] [measure::column $table im_$case]]
+        } message]} {
+            error "loop ${loop}_$case: $message"
+        }
     }
     return $result
 }
 
 set loops {}
 if {[catch {
-    set table [measure::read_table [file join $folder main loops.txt]]
-    dict for {case margin} [margins $table $main_states] {
-        dict set loops main_$case $margin
-    }
-    foreach {loop cell gate drain deck cases} $cut_loops {
+    foreach {loop cell gate drain deck cases} $loops_table {
         set table [measure::read_table [file join $folder $loop loops.txt]]
-        dict for {case margin} [margins $table $cases] {
+        dict for {case margin} [margins $table $cases $loop] {
             dict set loops ${loop}_$case $margin
+        }
+    }
+    set table [measure::read_table [file join $folder kick kick.txt]]
+    set kicks {}
+    foreach {name net} $kick_nets {
+        foreach {direction edge} [list rise $kick_rise fall $kick_fall] {
+            dict set kicks $name $direction [stability::kick_error $table v($net) $edge $kick_delay]
         }
     }
 } message]} {
@@ -144,7 +154,7 @@ dict for {name margin} $loops {
 # A booster must cross over above the main loop it sits in; every ratio
 # goes out under booster_speed_ratio too
 foreach loop {boost_n boost_p} {
-    foreach state $main_states {
+    foreach state $amp_states {
         set ratio [expr {[dict get $loops ${loop}_$state crossover] / [dict get $loops main_$state crossover]}]
         measure::figure booster_speed_ratio $ratio
         measure::figure ${loop}_${state}_speed_ratio $ratio
@@ -153,3 +163,13 @@ foreach loop {boost_n boost_p} {
 
 lassign [stability::least $worst] name least
 puts "worst loop: $name, [format %.1f $least] deg"
+
+# Reference errors 200 ns after a kick, worst of both directions
+dict for {name errors} $kicks {
+    set worst 0.0
+    dict for {direction error} $errors {
+        measure::figure ${name}_kick_${direction}_mv [expr {1e3 * $error}]
+        set worst [expr {max($worst, abs($error))}]
+    }
+    measure::figure ${name}_kick_mv [expr {1e3 * $worst}]
+}

@@ -246,3 +246,14 @@ proc stability::least {values} {
     }
     return [list $name $least]
 }
+
+# -----------------------------------------------------------------------------
+# Kicks
+# -----------------------------------------------------------------------------
+
+# How far a column is from its level just ahead of an edge, a delay after it
+proc stability::kick_error {table name edge delay} {
+    set before [measure::at $table $name [expr {$edge - 2e-9}]]
+    set after [measure::at $table $name [expr {$edge + $delay}]]
+    return [expr {$after - $before}]
+}

@@ -6,6 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl stability.tcl]
 
 set channel [open [file join $here cases stability_cells.spice] r]
@@ -198,5 +199,47 @@ test cut-copy-no-net {a gate net missing from the cell fails} -body {
 test cut-copy-taken {a cell that already has a net named like a loop port fails} -body {
     stability::cut_copy ".subckt c a loop_cut\nXM1 a a 0 0 sg13_lv_nmos w=1u l=1u\n.ends" c c_cut a
 } -returnCodes error -result {c already has a net loop_cut}
+
+# -----------------------------------------------------------------------------
+# Kicks
+# -----------------------------------------------------------------------------
+
+# A reference at 0.4 V kicked by height at edge, recovering with tau
+proc recovery {edge height tau} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend times $t
+        if {$t < $edge} {
+            lappend values 0.4
+        } else {
+            lappend values [expr {0.4 + $height * exp(-($t - $edge) / $tau)}]
+        }
+    }
+    return [dict create time $times v(ref) $values _scale time]
+}
+
+test kick-rise {a kick up recovering with 50 ns leaves e^-4 of it after 200 ns} -body {
+    format %.3f [expr {1e3 * [stability::kick_error [recovery 300e-9 0.1 50e-9] v(ref) 300e-9 200e-9]}]
+} -result 1.832
+
+test kick-fall {a kick down keeps its sign} -body {
+    format %.3f [expr {1e3 * [stability::kick_error [recovery 300e-9 -0.1 100e-9] v(ref) 300e-9 200e-9]}]
+} -result -13.534
+
+test kick-level {the error is taken from the level ahead of the edge, not from zero} -body {
+    set table [recovery 300e-9 0.1 50e-9]
+    dict set table v(ref) [lmap value [dict get $table v(ref)] {expr {$value + 0.3}}]
+    format %.3f [expr {1e3 * [stability::kick_error $table v(ref) 300e-9 200e-9]}]
+} -result 1.832
+
+test kick-missing {a reference missing from the table fails} -body {
+    stability::kick_error [recovery 300e-9 0.1 50e-9] v(vcm) 300e-9 200e-9
+} -returnCodes error -match glob -result {no column v(vcm)*}
+
+test kick-window {a reading past the end of the table fails} -body {
+    stability::kick_error [recovery 300e-9 0.1 50e-9] v(ref) 900e-9 200e-9
+} -returnCodes error -match glob -result {*outside the table*}
 
 cleanupTests

@@ -1,12 +1,14 @@
-divshare stability bench, gain boosters: col_amp copy with one booster loop broken, every switch state
+divshare stability bench, column amplifier: col_amp copy with one loop broken, every switch state and load
 
 * =============================================================================
-* stability_boost.sp: booster loop of a broken col_amp copy
+* stability_amp.sp: one broken loop of a col_amp copy
 * =============================================================================
 
-* benches/stability.tcl writes col_amp_cut, a copy of col_amp in which the
-* gate of the cascode that one booster drives is cut, and reads the loop gain
-* as -v(probe_STATE) / v(cut_STATE). The main loop stays closed.
+* benches/stability.tcl writes col_amp_cut, a copy of col_amp in which one
+* gate is cut from the net that drives it (M2 on the summing node for the
+* main loop, the cascode that a booster drives for a booster loop), and
+* reads the loop gain as -v(probe_STATE) / v(cut_STATE). Every other loop
+* stays closed.
 
 .param col = 2.3
 .param vo  = 0.53
