@@ -169,31 +169,31 @@ C {lab_pin.sym} 620 2440 0 1 {name=l89 lab=vrefi}
 C {lab_pin.sym} 620 2500 0 1 {name=l90 lab=VREF}
 T {VREF filter with its decoupling} 680 2410 0 0 0.2 0.2 {}
 T {VOREF follower} 40 2730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2810 0 0 {name=OT l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2810 0 0 {name=OT l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2810 0 0 {name=l91 lab=VBP}
 C {lab_pin.sym} 220 2810 0 1 {name=l92 lab=VDD}
 C {lab_pin.sym} 220 2780 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 220 2840 0 1 {name=l94 lab=o1}
-T {follower tail 5 uA} 260 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2810 0 0 {name=OA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {follower tail 10 uA: a 1 pF, 0.3 V kick is back within 0.1 mV in 200 ns} 260 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2810 0 0 {name=OA l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 2810 0 0 {name=l95 lab=vorefi}
 C {lab_pin.sym} 640 2810 0 1 {name=l96 lab=o1}
 C {lab_pin.sym} 640 2780 0 1 {name=l97 lab=o1}
 C {lab_pin.sym} 640 2840 0 1 {name=l98 lab=od}
-T {pMOS pair for a 0.4 V input} 680 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2810 0 0 {name=OB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pMOS pair for a 0.4 V input, wide for gm near weak inversion} 680 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2810 0 0 {name=OB l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 2810 0 0 {name=l99 lab=VOREF}
 C {lab_pin.sym} 1060 2810 0 1 {name=l100 lab=o1}
 C {lab_pin.sym} 1060 2780 0 1 {name=l101 lab=o1}
 C {lab_pin.sym} 1060 2840 0 1 {name=l102 lab=VOREF}
 T {unity feedback} 1100 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2810 0 0 {name=ON1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2810 0 0 {name=ON1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 2810 0 0 {name=l103 lab=od}
 C {lab_pin.sym} 1480 2810 0 1 {name=l104 lab=VSS}
 C {lab_pin.sym} 1480 2780 0 1 {name=l105 lab=od}
 C {lab_pin.sym} 1480 2840 0 1 {name=l106 lab=VSS}
 T {load, long so its VGS is near 0.4 V} 1520 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3010 0 0 {name=ON2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3010 0 0 {name=ON2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 3010 0 0 {name=l107 lab=od}
 C {lab_pin.sym} 220 3010 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 220 2980 0 1 {name=l109 lab=VOREF}
