@@ -29,7 +29,7 @@ set loops_table [list \
     vbp_col  bias_tree VBP_COL  h2  stability_bias.sp  {light heavy} \
     vbp_buf  bias_tree VBP_BUF  h3  stability_bias.sp  {light heavy}]
 
-set sweep "ac dec 40 10 10g"
+set sweep "ac dec 40 1k 10g"
 
 # Reference kicks: edge times, the delay at which the error is read, and the
 # references with the kick deck's net of each

@@ -3,8 +3,10 @@
 # =============================================================================
 
 namespace eval stability {
-    # Bench-only break elements: DC closed, open above a millihertz
-    variable break_inductance 1G
+    # Bench-only break elements. At 1 kHz the inductor passes 0.16 fS, far
+    # below the 1 nS of a 164 fF Cf into the floating summing node; 1e9 H
+    # passed 16 pS at 10 Hz and tilted the main loop's phase there.
+    variable break_inductance 1T
     variable break_capacitance 1
 
     variable mos_models {^sg13_(lv|hv)_(n|p)mos$}

@@ -183,7 +183,7 @@ test subckt-unclosed {a cell with no .ends fails} -body {
 test cut-copy {the driven gate is cut, a replica stays, the break closes the DC loop} -body {
     set copy [stability::cards [stability::cut_copy $cells follower follower_cut OUT]]
     list [lindex $copy 0] [lindex $copy 2] [lindex $copy 3] [lrange $copy 4 end]
-} -result {{.subckt follower_cut VDD VSS IN OUT loop_inject loop_cut loop_probe} {XB OUT loop_cut o1 o1 sg13_hv_pmos w=4u l=1u ng=1 m=1} {XB_replica o1 OUT o1 o1 sg13_hv_pmos w=4u l=1u ng=1 m=1} {{Lloop_break OUT loop_cut 1G} {Cloop_break loop_inject loop_cut 1} {Eloop_probe loop_probe 0 OUT 0 1} {.ends follower_cut}}}
+} -result {{.subckt follower_cut VDD VSS IN OUT loop_inject loop_cut loop_probe} {XB OUT loop_cut o1 o1 sg13_hv_pmos w=4u l=1u ng=1 m=1} {XB_replica o1 OUT o1 o1 sg13_hv_pmos w=4u l=1u ng=1 m=1} {{Lloop_break OUT loop_cut 1T} {Cloop_break loop_inject loop_cut 1} {Eloop_probe loop_probe 0 OUT 0 1} {.ends follower_cut}}}
 
 test cut-copy-others {every other card of the cell is kept unchanged} -body {
     set original [stability::subckt [stability::cards $cells] amp]
