@@ -121,12 +121,12 @@ proc stability::nets {cards} {
 
 # A copy of a cell, renamed, in which the gate of the device driven by a
 # net is cut from it. An inductor closes the loop at DC and a capacitor
-# from loop_inject drives the cut gate at AC. A replica with its drain on
-# its own source keeps the gate's load on the driving net without drawing
-# current; it shows the whole channel to the source, a little more than the
-# cut device in saturation, which errs toward less margin. Three ports are
-# added: loop_inject, loop_cut and loop_probe, a copy of the driving net for
-# the bench to read.
+# from loop_inject drives the cut gate at AC. A replica of the device keeps
+# the gate's load on the driving net: its drain, source and bulk sit on
+# bench copies of the cut device's own terminals, so it sees the same bias
+# and swing and loads no node but the driving net. Three ports are added:
+# loop_inject, loop_cut and loop_probe, a copy of the driving net for the
+# bench to read.
 proc stability::cut_copy {text cell copy gate {drain ""}} {
     variable break_inductance
     variable break_capacitance
@@ -135,7 +135,8 @@ proc stability::cut_copy {text cell copy gate {drain ""}} {
     if {[string tolower $gate] ni $nets} {
         error "no net $gate in $cell"
     }
-    foreach name {loop_inject loop_cut loop_probe} {
+    set added {loop_inject loop_cut loop_probe loop_drain loop_source loop_bulk}
+    foreach name $added {
         if {$name in $nets} {
             error "$cell already has a net $name"
         }
@@ -145,8 +146,7 @@ proc stability::cut_copy {text cell copy gate {drain ""}} {
     set words [regexp -all -inline {\S+} [lindex $body $index]]
 
     set cut [lreplace $words 2 2 loop_cut]
-    set replica [lreplace $words 0 4 [dict get $device name]_replica [dict get $device source] \
-        $gate [dict get $device source] [dict get $device bulk]]
+    set replica [lreplace $words 0 4 [dict get $device name]_replica loop_drain $gate loop_source loop_bulk]
 
     set header [regexp -all -inline {\S+} [lindex $body 0]]
     set lines [list [join [concat .subckt $copy [lrange $header 2 end] loop_inject loop_cut loop_probe]]]
@@ -159,6 +159,9 @@ proc stability::cut_copy {text cell copy gate {drain ""}} {
     }
     lappend lines "Lloop_break $gate loop_cut $break_inductance" \
         "Cloop_break loop_inject loop_cut $break_capacitance" \
+        "Eloop_drain loop_drain 0 [dict get $device drain] 0 1" \
+        "Eloop_source loop_source 0 [dict get $device source] 0 1" \
+        "Eloop_bulk loop_bulk 0 [dict get $device bulk] 0 1" \
         "Eloop_probe loop_probe 0 $gate 0 1" \
         ".ends $copy"
     return [join $lines "\n"]

@@ -180,25 +180,26 @@ test subckt-unclosed {a cell with no .ends fails} -body {
     stability::subckt [stability::cards ".subckt amp a b\nXM1 a b 0 0 sg13_lv_nmos w=1u l=1u"] amp
 } -returnCodes error -result {subcircuit amp has no .ends}
 
-test cut-copy {the driven gate is cut, a replica stays, the break closes the DC loop} -body {
+test cut-copy {the driven gate is cut, a replica on copies of its terminals stays, the break closes the DC loop} -body {
     set copy [stability::cards [stability::cut_copy $cells follower follower_cut OUT]]
     list [lindex $copy 0] [lindex $copy 2] [lindex $copy 3] [lrange $copy 4 end]
-} -result {{.subckt follower_cut VDD VSS IN OUT loop_inject loop_cut loop_probe} {XB OUT loop_cut o1 o1 sg13_hv_pmos w=4u l=1u ng=1 m=1} {XB_replica o1 OUT o1 o1 sg13_hv_pmos w=4u l=1u ng=1 m=1} {{Lloop_break OUT loop_cut 1T} {Cloop_break loop_inject loop_cut 1} {Eloop_probe loop_probe 0 OUT 0 1} {.ends follower_cut}}}
+} -result {{.subckt follower_cut VDD VSS IN OUT loop_inject loop_cut loop_probe} {XB OUT loop_cut o1 o1 sg13_hv_pmos w=4u l=1u ng=1 m=1} {XB_replica loop_drain OUT loop_source loop_bulk sg13_hv_pmos w=4u l=1u ng=1 m=1} {{Lloop_break OUT loop_cut 1T} {Cloop_break loop_inject loop_cut 1} {Eloop_drain loop_drain 0 OUT 0 1} {Eloop_source loop_source 0 o1 0 1} {Eloop_bulk loop_bulk 0 o1 0 1} {Eloop_probe loop_probe 0 OUT 0 1} {.ends follower_cut}}}
 
 test cut-copy-others {every other card of the cell is kept unchanged} -body {
     set original [stability::subckt [stability::cards $cells] amp]
     set copy [stability::cards [stability::cut_copy $cells amp amp_cut g2]]
     list [llength $copy] [expr {[lrange $copy 1 4] eq [lrange $original 1 4]}] \
-        [lindex $copy 5] [expr {[lrange $copy 7 end-4] eq [lrange $original 6 end-1]}]
-} -result {15 1 {XM5 OUT loop_cut VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1} 1}
+        [lindex $copy 5] [lindex $copy 6] [expr {[lrange $copy 7 end-7] eq [lrange $original 6 end-1]}]
+} -result {18 1 {XM5 OUT loop_cut VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1} {XM5_replica loop_drain g2 loop_source loop_bulk sg13_lv_nmos w=8u l=0.5u ng=2 m=1} 1}
 
 test cut-copy-no-net {a gate net missing from the cell fails} -body {
     stability::cut_copy $cells amp amp_cut gbn
 } -returnCodes error -result {no net gbn in amp}
 
-test cut-copy-taken {a cell that already has a net named like a loop port fails} -body {
-    stability::cut_copy ".subckt c a loop_cut\nXM1 a a 0 0 sg13_lv_nmos w=1u l=1u\n.ends" c c_cut a
-} -returnCodes error -result {c already has a net loop_cut}
+test cut-copy-taken {a cell that already has a net named like a loop net fails} -body {
+    list [catch {stability::cut_copy ".subckt c a loop_cut\nXM1 a a 0 0 sg13_lv_nmos w=1u l=1u\n.ends" c c_cut a} one] $one \
+        [catch {stability::cut_copy ".subckt c a\nXM1 loop_drain a 0 0 sg13_lv_nmos w=1u l=1u\n.ends" c c_cut a} two] $two
+} -result {1 {c already has a net loop_cut} 1 {c already has a net loop_drain}}
 
 # -----------------------------------------------------------------------------
 # Kicks
