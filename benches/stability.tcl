@@ -17,11 +17,17 @@ source [file join $root tcl stability.tcl]
 # gate of the input pair. A source in series with VREF would move the OTA's
 # common mode too, and at ss_cold in autozero it read a negative loop gain
 # at low frequency.
+#
+# Each booster is cut at its own input, the gate on the fold node (Q2 on
+# fr, S2 on pr). Cut at the cascode gate it drives, the loop gain tended to
+# -0.8 above 100 MHz, because that gate's capacitance dominates the booster
+# output and the fold node follows it back passively; it read 9 deg for the
+# pMOS booster where a 1 fC kick on gbp at tt rings with a damping of 0.36.
 set amp_states {az_light az_heavy g16_light g16_heavy g64_light g64_heavy}
 set loops_table [list \
     main     col_amp   X        ""  stability_amp.sp   $amp_states \
-    boost_n  col_amp   gbn      ""  stability_amp.sp   $amp_states \
-    boost_p  col_amp   gbp      ""  stability_amp.sp   $amp_states \
+    boost_n  col_amp   fr       ""  stability_amp.sp   $amp_states \
+    boost_p  col_amp   pr       ""  stability_amp.sp   $amp_states \
     voref    bias_tree VOREF    ""  stability_bias.sp  {light heavy} \
     vcm      bias_tree VCM      ""  stability_bias.sp  {light heavy} \
     vbn      bias_tree VBN      n1  stability_bias.sp  {light heavy} \

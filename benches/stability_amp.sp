@@ -6,7 +6,7 @@ divshare stability bench, column amplifier: col_amp copy with one loop broken, e
 
 * benches/stability.tcl writes col_amp_cut, a copy of col_amp in which one
 * gate is cut from the net that drives it (M2 on the summing node for the
-* main loop, the cascode that a booster drives for a booster loop), and
+* main loop, the booster's input device on the fold node for a booster), and
 * reads the loop gain as -v(probe_STATE) / v(cut_STATE). Every other loop
 * stays closed.
 
