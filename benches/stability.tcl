@@ -38,11 +38,11 @@ set loops_table [list \
 set sweep "ac dec 40 1k 10g"
 
 # Reference kicks: edge times, the delay at which the error is read, and the
-# references with the kick deck's net of each
-set kick_rise 3e-6
-set kick_fall 5e-6
+# kicked nets of the kick deck
+set kick_rise  3e-6
+set kick_fall  5e-6
 set kick_delay 200e-9
-set kick_nets {voref voref vcm vcm}
+set kicked     {voref vcm}
 
 # -----------------------------------------------------------------------------
 # Analysis cards
@@ -97,10 +97,11 @@ foreach {loop cell gate drain deck cases} $loops_table {
         [concat [list ".include [file join $place ${cell}_cut.spice]"] [analysis $sweep $saves $gains]]]
 }
 
+set vectors [lmap net $kicked {string cat v( $net )}]
 set kick_cards [list ".param tkick_rise = $kick_rise" ".param tkick_fall = $kick_fall" \
-    ".save [join [lmap {name net} $kick_nets {string cat v( $net )}]]" ".control" "set num_threads=1" \
+    ".save [join $vectors]" ".control" "set num_threads=1" \
     "tran 1n [expr {$kick_fall + 2.0 * $kick_delay}]" "set wr_singlescale" "set wr_vecnames" \
-    "wrdata kick.txt [join [lmap {name net} $kick_nets {string cat v( $net )}]]" ".endc"]
+    "wrdata kick.txt [join $vectors]" ".endc"]
 dict set decks kick [bench::compose [file join $root benches stability_kick.sp] [file join $folder kick] $kick_cards]
 
 if {[catch {bench::run $decks} message]} {
@@ -134,9 +135,9 @@ if {[catch {
     }
     set table [measure::read_table [file join $folder kick kick.txt]]
     set kicks {}
-    foreach {name net} $kick_nets {
+    foreach net $kicked {
         foreach {direction edge} [list rise $kick_rise fall $kick_fall] {
-            dict set kicks $name $direction [stability::kick_error $table v($net) $edge $kick_delay]
+            dict set kicks $net $direction [stability::kick_error $table v($net) $edge $kick_delay]
         }
     }
 } message]} {
@@ -149,12 +150,12 @@ if {[catch {
 
 # Every loop's margin goes out under phase_margin_deg, which the stability
 # row judges value by value, and under the loop's own name.
-set worst {}
+set margins {}
 dict for {name margin} $loops {
     measure::figure phase_margin_deg [dict get $margin pm]
     measure::figure pm_${name}_deg [dict get $margin pm]
     measure::figure crossover_${name}_mhz [expr {[dict get $margin crossover] / 1e6}]
-    dict set worst $name [dict get $margin pm]
+    dict set margins $name [dict get $margin pm]
 }
 
 # A booster must cross over above the main loop it sits in; every ratio
@@ -167,15 +168,15 @@ foreach loop {boost_n boost_p} {
     }
 }
 
-lassign [stability::least $worst] name least
+lassign [stability::least $margins] name least
 puts "worst loop: $name, [format %.1f $least] deg"
 
 # Reference errors 200 ns after a kick, worst of both directions
-dict for {name errors} $kicks {
-    set worst 0.0
+dict for {net errors} $kicks {
+    set largest 0.0
     dict for {direction error} $errors {
-        measure::figure ${name}_kick_${direction}_mv [expr {1e3 * $error}]
-        set worst [expr {max($worst, abs($error))}]
+        measure::figure ${net}_kick_${direction}_mv [expr {1e3 * $error}]
+        set largest [expr {max($largest, abs($error))}]
     }
-    measure::figure ${name}_kick_mv [expr {1e3 * $worst}]
+    measure::figure ${net}_kick_mv [expr {1e3 * $largest}]
 }
