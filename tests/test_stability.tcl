@@ -167,10 +167,11 @@ test find-none {no device on the gate net fails} -body {
     stability::find_driven $body OUT
 } -returnCodes error -result {no MOS with its gate on OUT}
 
-test find-not-a-capacitor {a capacitor on the net is no driven device} -body {
-    set body [stability::subckt [stability::cards $cells] amp]
-    stability::find_driven $body g2 g2
-} -returnCodes error -match glob -result {no MOS*}
+test find-extracted {an extracted card with an M name and a continued line is found} -body {
+    set body [stability::subckt [stability::cards ".subckt amp OUT g2 VSS\nM0 OUT g2 VSS VSS\n+ sg13_lv_nmos w=8u l=0.5u\nC0 g2 OUT 1f\n.ends"] amp]
+    list [dict get [stability::mos [lindex $body [stability::find_driven $body G2]]] name] \
+        [catch {stability::find_driven $body OUT}]
+} -result {M0 1}
 
 test subckt-missing {a cell not in the netlist fails} -body {
     stability::subckt [stability::cards $cells] bias_tree
