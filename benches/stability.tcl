@@ -61,6 +61,33 @@ proc analysis {sweep saves gains} {
     return $cards
 }
 
+# A copy of a deck with the lines of every other case left out
+proc one_case {source case cases folder} {
+    set channel [open $source r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set others [lsearch -all -inline -not -exact $cases $case]
+    set kept {}
+    foreach line $lines {
+        set foreign 0
+        foreach other $others {
+            if {[regexp "(^|\[^a-z0-9\])${other}(\[^a-z0-9\]|\$)" $line]} {
+                set foreign 1
+                break
+            }
+        }
+        if {!$foreign} {
+            lappend kept $line
+        }
+    }
+    file mkdir $folder
+    set path [file join $folder [file rootname [file tail $source]]_$case.sp]
+    set channel [open $path w]
+    puts $channel [join $kept "\n"]
+    close $channel
+    return $path
+}
+
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
@@ -87,14 +114,17 @@ foreach {loop cell gate drain deck cases} $loops_table {
     puts $channel $copy
     close $channel
 
-    set saves {}
-    set gains {}
+    # Each case runs in an ngspice of its own: six amplifiers with their
+    # floating nodes in one operating point did not converge.
+    set batch {}
     foreach case $cases {
-        lappend saves "v(probe_$case)" "v(cut_$case)"
-        dict set gains $case "-v(probe_$case) / v(cut_$case)"
+        set saves [list "v(probe_$case)" "v(cut_$case)"]
+        set gains [dict create $case "-v(probe_$case) / v(cut_$case)"]
+        set source [one_case [file join $root benches $deck] $case $cases [file join $place $case]]
+        dict set batch ${loop}_$case [bench::compose $source [file join $place $case] \
+            [concat [list ".include [file join $place ${cell}_cut.spice]"] [analysis $sweep $saves $gains]]]
     }
-    dict set decks $loop [bench::compose [file join $root benches $deck] $place \
-        [concat [list ".include [file join $place ${cell}_cut.spice]"] [analysis $sweep $saves $gains]]]
+    lappend decks $batch
 }
 
 set vectors [lmap net $kicked {string cat v( $net )}]
@@ -102,10 +132,13 @@ set kick_cards [list ".param tkick_rise = $kick_rise" ".param tkick_fall = $kick
     ".save [join $vectors]" ".control" "set num_threads=1" \
     "tran 1n [expr {$kick_fall + 2.0 * $kick_delay}]" "set wr_singlescale" "set wr_vecnames" \
     "wrdata kick.txt [join $vectors]" ".endc"]
-dict set decks kick [bench::compose [file join $root benches stability_kick.sp] [file join $folder kick] $kick_cards]
+lappend decks [dict create kick [bench::compose [file join $root benches stability_kick.sp] [file join $folder kick] $kick_cards]]
 
-if {[catch {bench::run $decks} message]} {
-    measure::fail "stability bench: $message"
+# one loop's decks side by side at a time
+foreach batch $decks {
+    if {[catch {bench::run $batch} message]} {
+        measure::fail "stability bench: $message"
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -128,9 +161,11 @@ proc margins {table cases loop} {
 set loops {}
 if {[catch {
     foreach {loop cell gate drain deck cases} $loops_table {
-        set table [measure::read_table [file join $folder $loop loops.txt]]
-        dict for {case margin} [margins $table $cases $loop] {
-            dict set loops ${loop}_$case $margin
+        foreach case $cases {
+            set table [measure::read_table [file join $folder $loop $case loops.txt]]
+            dict for {name margin} [margins $table [list $case] $loop] {
+                dict set loops ${loop}_$name $margin
+            }
         }
     }
     set table [measure::read_table [file join $folder kick kick.txt]]

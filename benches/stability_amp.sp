@@ -31,7 +31,8 @@ Rlow   low_s low 1k
 * Amplifiers, each with its own bias tree: autozero, gain 16 and gain 64,
 * with the share bus alone (0.2 pF) or a 1 pF holder and 0.3 pF of bus. In
 * the amplify states a bench-only servo holds OUT at vo through 1 TOhm, its
-* drive low-pass filtered so that it sets the DC point alone.
+* drive low-pass filtered so that it sets the DC point alone, and 100 MOhm
+* holds the reference node, which the open hold switch leaves floating.
 * -----------------------------------------------------------------------------
 
 * az, light load
@@ -71,6 +72,7 @@ Bservo_g16_light servo_g16_light_s 0 V=v(vref_g16_light)+1e5*(v(out_g16_light)-v
 Rservo_filter_g16_light servo_g16_light_s servo_g16_light 1G
 Cservo_filter_g16_light servo_g16_light 0 1
 Rservo_g16_light servo_g16_light xg16_light.x 1T
+Rheld_g16_light vref_g16_light xg16_light.vrh 100Meg
 
 * g16, heavy load
 Iref_g16_heavy  0 iref_g16_heavy 10u
@@ -87,6 +89,7 @@ Bservo_g16_heavy servo_g16_heavy_s 0 V=v(vref_g16_heavy)+1e5*(v(out_g16_heavy)-v
 Rservo_filter_g16_heavy servo_g16_heavy_s servo_g16_heavy 1G
 Cservo_filter_g16_heavy servo_g16_heavy 0 1
 Rservo_g16_heavy servo_g16_heavy xg16_heavy.x 1T
+Rheld_g16_heavy vref_g16_heavy xg16_heavy.vrh 100Meg
 
 * g64, light load
 Iref_g64_light  0 iref_g64_light 10u
@@ -102,6 +105,7 @@ Bservo_g64_light servo_g64_light_s 0 V=v(vref_g64_light)+1e5*(v(out_g64_light)-v
 Rservo_filter_g64_light servo_g64_light_s servo_g64_light 1G
 Cservo_filter_g64_light servo_g64_light 0 1
 Rservo_g64_light servo_g64_light xg64_light.x 1T
+Rheld_g64_light vref_g64_light xg64_light.vrh 100Meg
 
 * g64, heavy load
 Iref_g64_heavy  0 iref_g64_heavy 10u
@@ -118,3 +122,4 @@ Bservo_g64_heavy servo_g64_heavy_s 0 V=v(vref_g64_heavy)+1e5*(v(out_g64_heavy)-v
 Rservo_filter_g64_heavy servo_g64_heavy_s servo_g64_heavy 1G
 Cservo_filter_g64_heavy servo_g64_heavy 0 1
 Rservo_g64_heavy servo_g64_heavy xg64_heavy.x 1T
+Rheld_g64_heavy vref_g64_heavy xg64_heavy.vrh 100Meg

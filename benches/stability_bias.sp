@@ -11,7 +11,10 @@ divshare stability bench, bias tree loops: bias_tree copy with one loop broken, 
 * gain 64, so VOREF sees only its decoupling; the heavy case holds it in
 * autozero at gain 16, with 4 Cu on VOREF, and adds a 1 pF holder on VCM.
 * At gain 64 a bench-only servo holds OUT at vo through 1 TOhm, its drive
-* low-pass filtered so that it sets the DC point alone.
+* low-pass filtered so that it sets the DC point alone, and 100 MOhm holds
+* the amplifier's reference node. The column source holds its gate in the
+* light case, on a bench-only 100 MOhm path to VBP_COL, and samples VBP_COL
+* onto its 1 pF hold capacitor in the heavy one.
 
 .param col = 2.3
 .param vo  = 0.53
@@ -43,13 +46,15 @@ Vinj_light inj_light 0 dc 0 ac 1
 Vcol_light cs_light 0 {col}
 Rcol_light cs_light col_light 20k
 Xline_light col_light 0 cparasitic c=2p
-xsource_light vddh col_light vbpc_col_light vbp_col_light col_source
+xsource_light vddh col_light vbpc_col_light vbp_col_light vddh 0 col_source
+Rgate_light vbp_col_light xsource_light.vbh 100Meg
 xamp_light vdd 0 col_light out_light vref_light voref_light vbp_light vbpc_light vbnc_light vbn_light low high col_amp
 Xbus_light out_light 0 cparasitic c=0.2p
 Bservo_light servo_light_s 0 V=v(vref_light)+1e5*(v(out_light)-vo)
 Rservo_filter_light servo_light_s servo_light 1G
 Cservo_filter_light servo_light 0 1
 Rservo_light servo_light xamp_light.x 1T
+Rheld_light vref_light xamp_light.vrh 100Meg
 
 Vin_light in_s_light 0 {vin}
 Rin_light in_s_light in_light 1k
@@ -68,7 +73,7 @@ Vinj_heavy inj_heavy 0 dc 0 ac 1
 Vcol_heavy cs_heavy 0 {col}
 Rcol_heavy cs_heavy col_heavy 20k
 Xline_heavy col_heavy 0 cparasitic c=2p
-xsource_heavy vddh col_heavy vbpc_col_heavy vbp_col_heavy col_source
+xsource_heavy vddh col_heavy vbpc_col_heavy vbp_col_heavy 0 vddh col_source
 xamp_heavy vdd 0 col_heavy out_heavy vref_heavy voref_heavy vbp_heavy vbpc_heavy vbnc_heavy vbn_heavy high low col_amp
 Xbus_heavy out_heavy 0 cparasitic c=0.2p
 
