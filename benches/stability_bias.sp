@@ -8,9 +8,11 @@ divshare stability bench, bias tree loops: bias_tree copy with one loop broken, 
 * the gate driven by one loop is cut, and reads the loop gain as
 * -v(probe_CASE) / v(cut_CASE). Each tree biases one column amplifier, one
 * column source and one output buffer. The light case holds the amplifier at
-* gain 64, so VOREF sees only its decoupling; the heavy case holds it in
-* autozero at gain 16, with 4 Cu on VOREF, and adds a 1 pF holder on VCM.
-* At gain 64 a bench-only servo holds OUT at vo through 1 TOhm, its drive
+* gain 64, so VOREF sees only its decoupling; the heavy case holds it at
+* gain 16 and puts the 4 Cu that autozero hangs on VOREF there as a bench
+* capacitor, and adds a 1 pF holder on VCM. The amplifier itself is not put
+* in autozero here: with the cut bias tree its operating point did not
+* converge. A bench-only servo holds OUT at vo through 1 TOhm, its drive
 * low-pass filtered so that it sets the DC point alone, and 100 MOhm holds
 * the amplifier's reference node. The column source holds its gate in the
 * light case, on a bench-only 100 MOhm path to VBP_COL, and samples VBP_COL
@@ -74,8 +76,14 @@ Vcol_heavy cs_heavy 0 {col}
 Rcol_heavy cs_heavy col_heavy 20k
 Xline_heavy col_heavy 0 cparasitic c=2p
 xsource_heavy vddh col_heavy vbpc_col_heavy vbp_col_heavy 0 vddh col_source
-xamp_heavy vdd 0 col_heavy out_heavy vref_heavy voref_heavy vbp_heavy vbpc_heavy vbnc_heavy vbn_heavy high low col_amp
+xamp_heavy vdd 0 col_heavy out_heavy vref_heavy voref_heavy vbp_heavy vbpc_heavy vbnc_heavy vbn_heavy low low col_amp
 Xbus_heavy out_heavy 0 cparasitic c=0.2p
+Bservo_heavy servo_heavy_s 0 V=v(vref_heavy)+1e5*(v(out_heavy)-vo)
+Rservo_filter_heavy servo_heavy_s servo_heavy 1G
+Cservo_filter_heavy servo_heavy 0 1
+Rservo_heavy servo_heavy xamp_heavy.x 1T
+Rheld_heavy vref_heavy xamp_heavy.vrh 100Meg
+Xvoref_heavy voref_heavy 0 cap_cmim w=10.32u l=10.32u
 
 Vin_heavy in_s_heavy 0 {vin}
 Rin_heavy in_s_heavy in_heavy 1k

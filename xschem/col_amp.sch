@@ -53,19 +53,19 @@ C {lab_pin.sym} 600 760 0 0 {name=l21 lab=VBNC}
 C {lab_pin.sym} 640 760 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 640 730 0 1 {name=l23 lab=ol}
 C {lab_pin.sym} 640 790 0 1 {name=l24 lab=fl}
-T {cascode of the mirror side, 15 uA} 680 700 0 0 0.2 0.2 {}
+T {cascode of the mirror side, 15 uA; wide for a low VGS, which lifts the fold sinks out of triode at 125 C} 680 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 760 0 0 {name=MC2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 760 0 0 {name=l25 lab=gbn}
 C {lab_pin.sym} 1060 760 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 1060 730 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 1060 790 0 1 {name=l28 lab=fr}
-T {output cascode, short to keep the fold pole high} 1100 700 0 0 0.2 0.2 {}
+T {output cascode, short to keep the fold pole high; low VGS also keeps Q2 saturated} 1100 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 760 0 0 {name=MP1 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 760 0 0 {name=l29 lab=ol}
 C {lab_pin.sym} 1480 760 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1480 730 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1480 790 0 1 {name=l32 lab=pl}
-T {top mirror, 15 uA per branch} 1520 700 0 0 0.2 0.2 {}
+T {top mirror, 15 uA per branch; 12 um for a Vdsat that fits at 1.08 V} 1520 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=MP2 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 960 0 0 {name=l33 lab=ol}
 C {lab_pin.sym} 220 960 0 1 {name=l34 lab=VDD}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 600 960 0 0 {name=l37 lab=VBPC}
 C {lab_pin.sym} 640 960 0 1 {name=l38 lab=pl}
 C {lab_pin.sym} 640 930 0 1 {name=l39 lab=pl}
 C {lab_pin.sym} 640 990 0 1 {name=l40 lab=ol}
-T {cascode, well on source for a low VSG} 680 900 0 0 0.2 0.2 {}
+T {cascode, well on source for a low VSG; 45 um leaves MP1 its VSD, wider broke the operating point} 680 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=MPC2 l=0.5u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 960 0 0 {name=l41 lab=gbp}
 C {lab_pin.sym} 1060 960 0 1 {name=l42 lab=pr}
@@ -103,73 +103,73 @@ C {lab_pin.sym} 1060 1300 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 1060 1270 0 1 {name=l55 lab=tbn}
 C {lab_pin.sym} 1060 1330 0 1 {name=l56 lab=gbn}
 T {holds fr at fl} 1100 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1300 0 0 {name=QN1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1300 0 0 {name=QN1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 1300 0 0 {name=l57 lab=dan}
 C {lab_pin.sym} 1480 1300 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1480 1270 0 1 {name=l59 lab=dan}
 C {lab_pin.sym} 1480 1330 0 1 {name=l60 lab=VSS}
-T {long load for booster gain} 1520 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=QN2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 um load: booster gain, and the mirror pole above the booster crossover} 1520 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=QN2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1500 0 0 {name=l61 lab=dan}
 C {lab_pin.sym} 220 1500 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 220 1470 0 1 {name=l63 lab=gbn}
 C {lab_pin.sym} 220 1530 0 1 {name=l64 lab=VSS}
-T {long load} 260 1440 0 0 0.2 0.2 {}
+T {load} 260 1440 0 0 0.2 0.2 {}
 T {booster of the pMOS cascode} 40 1760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1840 0 0 {name=S1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1840 0 0 {name=S1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1840 0 0 {name=l65 lab=pl}
 C {lab_pin.sym} 220 1840 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 220 1810 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 220 1870 0 1 {name=l68 lab=spl}
 T {level shift down, so R2 keeps its drain above the tail} 260 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1840 0 0 {name=S1T l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1840 0 0 {name=S1T l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 1840 0 0 {name=l69 lab=VBN}
 C {lab_pin.sym} 640 1840 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 640 1810 0 1 {name=l71 lab=spl}
 C {lab_pin.sym} 640 1870 0 1 {name=l72 lab=VSS}
-T {follower sink 1 uA} 680 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1840 0 0 {name=S2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower sink 4 uA, so the level-shift pole sits above the booster crossover} 680 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1840 0 0 {name=S2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1840 0 0 {name=l73 lab=pr}
 C {lab_pin.sym} 1060 1840 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1060 1810 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 1060 1870 0 1 {name=l76 lab=spr}
 T {level shift of pr} 1100 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1840 0 0 {name=S2T l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1840 0 0 {name=S2T l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 1840 0 0 {name=l77 lab=VBN}
 C {lab_pin.sym} 1480 1840 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1480 1810 0 1 {name=l79 lab=spr}
 C {lab_pin.sym} 1480 1870 0 1 {name=l80 lab=VSS}
-T {follower sink 1 uA} 1520 1780 0 0 0.2 0.2 {}
+T {follower sink 4 uA} 1520 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2040 0 0 {name=RT l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2040 0 0 {name=l81 lab=VBN}
 C {lab_pin.sym} 220 2040 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 220 2010 0 1 {name=l83 lab=tbp}
 C {lab_pin.sym} 220 2070 0 1 {name=l84 lab=VSS}
 T {booster tail 5 uA} 260 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2040 0 0 {name=R1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2040 0 0 {name=R1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 2040 0 0 {name=l85 lab=spl}
 C {lab_pin.sym} 640 2040 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 640 2010 0 1 {name=l87 lab=dbp}
 C {lab_pin.sym} 640 2070 0 1 {name=l88 lab=tbp}
-T {booster pair, holds pr at pl} 680 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2040 0 0 {name=R2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {booster pair, holds pr at pl; short and wide for a low VGS, so RT keeps its VDS at ss_cold} 680 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2040 0 0 {name=R2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2040 0 0 {name=l89 lab=spr}
 C {lab_pin.sym} 1060 2040 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1060 2010 0 1 {name=l91 lab=gbp}
 C {lab_pin.sym} 1060 2070 0 1 {name=l92 lab=tbp}
 T {booster pair} 1100 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2040 0 0 {name=RP1 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2040 0 0 {name=RP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 2040 0 0 {name=l93 lab=dbp}
 C {lab_pin.sym} 1480 2040 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 1480 2010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1480 2070 0 1 {name=l96 lab=dbp}
-T {long load} 1520 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2240 0 0 {name=RP2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 um load: mirror pole high, at some booster gain} 1520 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2240 0 0 {name=RP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2240 0 0 {name=l97 lab=dbp}
 C {lab_pin.sym} 220 2240 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 220 2210 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 220 2270 0 1 {name=l100 lab=gbp}
-T {long load} 260 2180 0 0 0.2 0.2 {}
+T {1 um load} 260 2180 0 0 0.2 0.2 {}
 T {AZ and G64 phases} 40 2500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2580 0 0 {name=I1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2580 0 0 {name=l101 lab=AZ}
@@ -224,12 +224,12 @@ C {lab_pin.sym} 220 2950 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} 220 3010 0 1 {name=l134 lab=g64b}
 T {G64 inverter} 260 2920 0 0 0.2 0.2 {}
 T {switches} 40 3240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3320 0 0 {name=SAZ l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3320 0 0 {name=SAZ l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 3320 0 0 {name=l135 lab=AZ}
 C {lab_pin.sym} 220 3320 0 1 {name=l136 lab=VSS}
 C {lab_pin.sym} 220 3290 0 1 {name=l137 lab=X}
 C {lab_pin.sym} 220 3350 0 1 {name=l138 lab=tz}
-T {autozero T-switch, summing-node half: the twin of SH, so both inject and leak alike} 260 3260 0 0 0.2 0.2 {}
+T {autozero T-switch, summing-node half: the twin of SH, so both inject and leak alike; 3 um for the unity-loop phase at ss_cold} 260 3260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 3320 0 0 {name=SR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 3320 0 0 {name=l139 lab=azd}
 C {lab_pin.sym} 640 3320 0 1 {name=l140 lab=VSS}
@@ -321,13 +321,13 @@ C {lab_pin.sym} 620 4570 0 1 {name=l189 lab=IN}
 C {lab_pin.sym} 620 4630 0 1 {name=l190 lab=VSS}
 T {Cin bottom plates and wiring} 680 4540 0 0 0.2 0.2 {}
 T {held reference and autozero T-switch} 40 4800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 4880 0 0 {name=SH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4880 0 0 {name=SH l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 4880 0 0 {name=l191 lab=AZ}
 C {lab_pin.sym} 220 4880 0 1 {name=l192 lab=VSS}
 C {lab_pin.sym} 220 4850 0 1 {name=l193 lab=VREF}
 C {lab_pin.sym} 220 4910 0 1 {name=l194 lab=vrh}
 T {samples VREF with autozero; same size and edge as SAZ} 260 4820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 4880 0 0 {name=SAZO l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4880 0 0 {name=SAZO l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 4880 0 0 {name=l195 lab=AZ}
 C {lab_pin.sym} 640 4880 0 1 {name=l196 lab=VSS}
 C {lab_pin.sym} 640 4850 0 1 {name=l197 lab=tz}
@@ -347,3 +347,12 @@ C {sg13g2_pr/cap_cpara.sym} 200 5080 0 0 {name=PH model=cparasitic C=20f spicepr
 C {lab_pin.sym} 200 5050 0 1 {name=l205 lab=vrh}
 C {lab_pin.sym} 200 5110 0 1 {name=l206 lab=VSS}
 T {held-node wiring, as PX} 260 5020 0 0 0.2 0.2 {}
+T {booster compensation} 40 5300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 200 5380 0 0 {name=CBN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 5350 0 1 {name=l207 lab=gbn}
+C {lab_pin.sym} 200 5410 0 1 {name=l208 lab=VSS}
+T {sets the nMOS booster's dominant pole below the fold and mirror poles} 260 5320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 5380 0 0 {name=CBP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 620 5350 0 1 {name=l209 lab=gbp}
+C {lab_pin.sym} 620 5410 0 1 {name=l210 lab=VDD}
+T {same for the pMOS booster, referred to VDD like its cascode's source} 680 5320 0 0 0.2 0.2 {}
