@@ -77,7 +77,7 @@ C {lab_pin.sym} 600 960 0 0 {name=l37 lab=VBPC}
 C {lab_pin.sym} 640 960 0 1 {name=l38 lab=pl}
 C {lab_pin.sym} 640 930 0 1 {name=l39 lab=pl}
 C {lab_pin.sym} 640 990 0 1 {name=l40 lab=ol}
-T {cascode, well on source for a low VSG; 45 um leaves MP1 its VSD, wider broke the operating point} 680 900 0 0 0.2 0.2 {}
+T {cascode, well on source; 45 um for a low VSG, so MP1 keeps its VSD at 125 C} 680 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 960 0 0 {name=MPC2 l=0.5u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 960 0 0 {name=l41 lab=gbp}
 C {lab_pin.sym} 1060 960 0 1 {name=l42 lab=pr}
