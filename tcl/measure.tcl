@@ -4,7 +4,15 @@
 
 namespace eval measure {
     namespace export read_table at edges settle_time mean figure fail \
-        cms_expected nonlinearity cms_transfer cms_noise
+        cms_expected nonlinearity cms_transfer cms_noise deck_params param \
+        hold_instants
+
+    # Sequencer plan in clock cycles, as in rtl/cms_sequencer.sv. A slot's
+    # hold is its bus switch opening at cycle track of the slot.
+    variable plan {
+        64 {setup 130 slot 68 transfer 80 track 56}
+        16 {setup 90  slot 25 transfer 60 track 13}
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -18,11 +26,15 @@ proc measure::fail {message} {
 
 # Figures go out as `name = value`, which is what the sign-off reads
 proc measure::figure {name value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+    if {![finite $value]} {
         error "figure $name is not a number: '$value'"
     }
     puts [format "%s = %.6g" $name $value]
+}
+
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+          && ![string match -nocase *inf* $value]}
 }
 
 # -----------------------------------------------------------------------------
@@ -55,7 +67,7 @@ proc measure::read_table {path} {
             error "$path line $row has [llength $values] fields, not [llength $names]"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            if {![finite $value]} {
                 error "$path line $row: '$value' is not a number"
             }
             dict lappend columns $name $value
@@ -133,6 +145,115 @@ proc measure::edges {table name level direction {from -Inf} {to Inf}} {
 }
 
 # -----------------------------------------------------------------------------
+# Deck parameters
+# -----------------------------------------------------------------------------
+
+# Every .param of a deck as name and expression, braces removed. Only one
+# name = value a line is read; any other .param line fails.
+proc measure::deck_params {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string match +* [string trimleft $line]] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set params [dict create]
+    foreach line $lines {
+        if {![regexp -nocase {^\s*\.param\y} $line]} {
+            continue
+        }
+        if {![regexp -nocase {^\s*\.param\s+([A-Za-z_]\w*)\s*=\s*(\{[^\{\}]*\}|[^\s\{\}]+)\s*$} $line -> name value]} {
+            error "unparsed deck line '[string trim $line]'"
+        }
+        set name [string tolower $name]
+        if {[dict exists $params $name]} {
+            error "the deck sets .param $name twice"
+        }
+        dict set params $name [string trim $value "{} "]
+    }
+    return $params
+}
+
+# Value of one parameter, its expression evaluated with ngspice's scale
+# suffixes and the other parameters
+proc measure::param {params name {trail {}}} {
+    set name [string tolower $name]
+    if {$name in $trail} {
+        error "the deck's .param $name depends on itself"
+    }
+    if {![dict exists $params $name]} {
+        error "the deck has no .param $name"
+    }
+    set text [dict get $params $name]
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set expression ""
+    set rest $text
+    while {[string trim $rest] ne ""} {
+        if {[regexp {^\s*((?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([A-Za-z]*)(.*)$} $rest -> number suffix rest]} {
+            set suffix [string tolower $suffix]
+            if {$suffix eq ""} {
+                set scale 1.0
+            } elseif {[dict exists $scales $suffix]} {
+                set scale [dict get $scales $suffix]
+            } else {
+                error "the deck's .param $name = $text is garbled at '$number$suffix'"
+            }
+            append expression " " [expr {double($number) * $scale}]
+        } elseif {[regexp {^\s*([A-Za-z_]\w*)(.*)$} $rest -> word rest]} {
+            append expression " (" [param $params $word [linsert $trail end $name]] ")"
+        } elseif {[regexp {^\s*([-+*/()])(.*)$} $rest -> operator rest]} {
+            append expression " " $operator
+        } else {
+            error "the deck's .param $name = $text is garbled"
+        }
+    }
+    if {[catch {expr $expression} value] || ![finite $value]} {
+        error "the deck's .param $name = $text is garbled"
+    }
+    return $value
+}
+
+proc measure::read_deck {path} {
+    if {![file readable $path]} {
+        error "no deck at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [deck_params $text]
+}
+
+# -----------------------------------------------------------------------------
+# Sequencer plan
+# -----------------------------------------------------------------------------
+
+# Times of the 2M holds that the plan names, reset slots first. first is the
+# clock edge that takes start, which is cycle 0 of the line.
+proc measure::hold_instants {first cycle gain order} {
+    variable plan
+    if {![dict exists $plan $gain]} {
+        error "the plan has no gain $gain"
+    }
+    if {$order ni {2 4 8}} {
+        error "CMS order $order is not 2, 4 or 8"
+    }
+    if {$cycle <= 0} {
+        error "clock cycle $cycle is not positive"
+    }
+    dict with plan $gain {}
+    set times {}
+    for {set k 0} {$k < $order} {incr k} {
+        lappend times [expr {$first + ($setup + $k * $slot + $track) * $cycle}]
+    }
+    for {set k 0} {$k < $order} {incr k} {
+        lappend times [expr {$first + ($setup + ($order + $k) * $slot + $transfer + $track) * $cycle}]
+    }
+    return $times
+}
+
+# -----------------------------------------------------------------------------
 # Settling
 # -----------------------------------------------------------------------------
 
@@ -183,6 +304,47 @@ proc measure::settle_time {table name start tolerance {end {}}} {
         error "$name settles at [expr {$crossing - $start}] s, too near the end of its window to trust"
     }
     return [expr {$crossing - $start}]
+}
+
+# The held output drifts with the summing-node leakage, so the final value is
+# taken as the straight line fitted over the last quarter of the window, and
+# that slope is taken out of the whole column. Returns the table and slope.
+proc measure::detrend {table name start end} {
+    set xs [column $table [dict get $table _scale]]
+    set ys [column $table $name]
+    if {$end <= $start} {
+        error "detrending window ends ($end) before it starts ($start)"
+    }
+    set from [expr {$end - 0.25 * ($end - $start)}]
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        if {$x < $from || $x > $end} {
+            continue
+        }
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    if {$n < 10} {
+        error "$name has $n samples in its last quarter"
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        error "$name has no spread of time in its last quarter"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $spread}]
+    set corrected {}
+    foreach x $xs y $ys {
+        lappend corrected [expr {$y - $slope * ($x - $end)}]
+    }
+    dict set table $name $corrected
+    return [list $table $slope]
 }
 
 # -----------------------------------------------------------------------------

@@ -4,24 +4,10 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-# Read a .param of the deck, so that the plan is written once
-proc deck_param {deck name} {
-    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $deck -> value]} {
-        error "the deck has no .param $name"
-    }
-    set value [string map {u e-6 n e-9 m e-3} $value]
-    if {![string is double -strict $value]} {
-        error "the deck's .param $name is not a plain number"
-    }
-    return $value
-}
-
 if {[catch {
-    set channel [open benches/linearity.sp r]
-    set deck [read $channel]
-    close $channel
-    set first [deck_param $deck first]
-    set dwell [deck_param $deck dwell]
+    set deck [measure::read_deck benches/linearity.sp]
+    set first [measure::param $deck first]
+    set dwell [measure::param $deck dwell]
     set table [measure::read_table [file join $env(SIGNOFF_DIR) linearity_wave.txt]]
     set inputs {}
     set outputs {}

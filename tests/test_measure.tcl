@@ -48,6 +48,10 @@ test table-nan {nan from a failed vector fails} -body {
     measure::read_table [file join $cases table_nan.txt]
 } -returnCodes error -match glob -result {*'nan' is not a number}
 
+test table-inf {an infinite cell fails as nan does} -body {
+    measure::read_table [file join $cases table_inf.txt]
+} -returnCodes error -match glob -result {*'inf' is not a number}
+
 test table-header {a table with no header fails} -body {
     measure::read_table [file join $cases table_no_header.txt]
 } -returnCodes error -match glob -result {*no header*}
@@ -108,6 +112,54 @@ test settle-band {a looser band settles sooner: 1 % takes tau ln 100} -body {
     near $t [expr {10e-9 * log(100)}] 0.2e-9
 } -result 1
 
+# Step from 0.40 V to 0.65 V or back at 100 ns, settled by 110 ns, with a
+# 1 mV bump of the step's sign from 150 to 170 ns. The 0.25 mV band is
+# left last on the bump's trailing edge, at 169.75 ns.
+proc bump_table {from to} {
+    set path [makeFile {} bump.txt]
+    set channel [open $path w]
+    puts $channel "time v(out)"
+    set sign [expr {$to > $from ? 1.0 : -1.0}]
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        if {$t < 100e-9} {
+            set v $from
+        } elseif {$t < 110e-9} {
+            set v [expr {$from + ($to - $from) * ($t - 100e-9) / 10e-9}]
+        } else {
+            set v $to
+        }
+        if {$t > 150e-9 && $t < 170e-9} {
+            set v [expr {$v + $sign * 1e-3 * min(1.0, ($t - 150e-9) / 1e-9, (170e-9 - $t) / 1e-9)}]
+        }
+        puts $channel [format "%.6e %.9e" $t $v]
+    }
+    close $channel
+    return [measure::read_table $path]
+}
+
+test settle-ringing {the last exit from the band counts, not the first entry} -body {
+    set t [measure::settle_time [bump_table 0.40 0.65] v(out) 100e-9 1e-3]
+    near $t 69.75e-9 0.05e-9
+} -result 1
+
+test settle-falling {a falling step with a bump below its final value} -body {
+    set t [measure::settle_time [bump_table 0.65 0.40] v(out) 100e-9 1e-3]
+    near $t 69.75e-9 0.05e-9
+} -result 1
+
+test settle-falling-tau {a falling first-order step takes tau ln 1000 too} -body {
+    set path [makeFile {} fall.txt]
+    set channel [open $path w]
+    puts $channel "time v(out)"
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        puts $channel [format "%.6e %.9e" $t [expr {$t < 100e-9 ? 0.65 : 0.40 + 0.25 * exp(-($t - 100e-9) / 10e-9)}]]
+    }
+    close $channel
+    near [measure::settle_time [measure::read_table $path] v(out) 100e-9 1e-3] [expr {10e-9 * log(1000)}] 0.2e-9
+} -result 1
+
 test settle-never {a step still moving at the end of its window fails} -body {
     measure::settle_time [step_table 100e-9] v(out) 100e-9 1e-3
 } -returnCodes error -match regexp -result {not settled|too near the end}
@@ -115,6 +167,148 @@ test settle-never {a step still moving at the end of its window fails} -body {
 test settle-no-step {a flat trace fails} -body {
     measure::settle_time [step_table 10e-9] v(out) 10e-9 1e-3 90e-9
 } -returnCodes error -match glob -result {no step*}
+
+# -----------------------------------------------------------------------------
+# Detrending
+# -----------------------------------------------------------------------------
+
+# Settled level of 0.65 V drifting at -0.5 mV/us from 1 us, sampled every
+# step seconds up to 5 us
+proc drift_table {step} {
+    set path [makeFile {} drift.txt]
+    set channel [open $path w]
+    puts $channel "time v(out)"
+    set count [expr {round(5e-6 / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * 5e-6 / $count}]
+        set v [expr {$t < 1e-6 ? 0.40 : 0.65 - 500.0 * ($t - 1e-6)}]
+        puts $channel [format "%.6e %.9e" $t $v]
+    }
+    close $channel
+    return [measure::read_table $path]
+}
+
+test detrend-slope {the fitted slope of the last quarter comes back in V/s} -body {
+    lassign [measure::detrend [drift_table 10e-9] v(out) 1e-6 5e-6] flat slope
+    list [near $slope -500.0 1e-6] [near [measure::at $flat v(out) 2e-6] [measure::at $flat v(out) 5e-6] 1e-9]
+} -result {1 1}
+
+test detrend-few {fewer than ten samples in the last quarter fail} -body {
+    measure::detrend [drift_table 200e-9] v(out) 1e-6 4.9e-6
+} -returnCodes error -match glob -result {v(out) has 5 samples in its last quarter}
+
+test detrend-window {a window that ends before it starts fails} -body {
+    measure::detrend [drift_table 10e-9] v(out) 5e-6 1e-6
+} -returnCodes error -match glob -result {*ends*before it starts*}
+
+test detrend-column {an unknown column fails} -body {
+    measure::detrend [drift_table 10e-9] v(out16) 1e-6 5e-6
+} -returnCodes error -match glob -result {no column v(out16)*}
+
+# -----------------------------------------------------------------------------
+# Deck parameters
+# -----------------------------------------------------------------------------
+
+set deck {divshare test deck
+.param cycle = 20n
+.PARAM Start = 1.505u
+.param zero  = {start + 35n}
+.param reset = {zero + 130*cycle - 10n}
+.param half  = {1/2}
+.param big   = 10meg
+.param long
++ = 3k
+r1 a b {big}
+}
+
+test deck-value {suffixes, expressions and parameters of parameters} -body {
+    set params [measure::deck_params $::deck]
+    list [near [measure::param $params cycle] 20e-9 1e-21] [near [measure::param $params zero] 1.54e-6 1e-18] \
+        [near [measure::param $params reset] [expr {1.54e-6 + 2.6e-6 - 10e-9}] 1e-18] \
+        [measure::param $params half] [measure::param $params big] [measure::param $params long]
+} -result {1 1 1 0.5 10000000.0 3000.0}
+
+test deck-case {names are read without case} -body {
+    near [measure::param [measure::deck_params $::deck] START] 1.505e-6 1e-18
+} -result 1
+
+test deck-missing {a missing parameter fails} -body {
+    measure::param [measure::deck_params $::deck] signal
+} -returnCodes error -result {the deck has no .param signal}
+
+test deck-missing-inner {a missing parameter inside an expression fails} -body {
+    measure::param [measure::deck_params ".param a = {b + 1}"] a
+} -returnCodes error -result {the deck has no .param b}
+
+test deck-suffix {an unknown suffix fails} -body {
+    measure::param [measure::deck_params ".param a = 0.4q"] a
+} -returnCodes error -match glob -result {*garbled at '0.4q'}
+
+test deck-operator {an expression that does not parse fails} -body {
+    measure::param [measure::deck_params ".param a = {1 +* 2}"] a
+} -returnCodes error -match glob -result {*is garbled}
+
+test deck-character {a character outside numbers, names and operators fails} -body {
+    measure::param [measure::deck_params ".param a = {1 \[exit\]}"] a
+} -returnCodes error -match glob -result {*is garbled}
+
+test deck-loop {a parameter that depends on itself fails} -body {
+    measure::param [measure::deck_params ".param a = {b}\n.param b = {a + 1}"] a
+} -returnCodes error -match glob -result {*depends on itself}
+
+test deck-twice {a parameter set twice fails} -body {
+    measure::deck_params ".param a = 1\n.param a = 2"
+} -returnCodes error -result {the deck sets .param a twice}
+
+test deck-unparsed {a .param line of another form fails} -body {
+    measure::deck_params ".param a = 1 b = 2"
+} -returnCodes error -match glob -result {unparsed deck line*}
+
+test deck-file {a missing deck fails} -body {
+    measure::read_deck [file join $cases no_such_deck.sp]
+} -returnCodes error -match glob -result {no deck at *}
+
+# -----------------------------------------------------------------------------
+# Plan
+# -----------------------------------------------------------------------------
+
+test plan-g64 {order-8 holds at gain 64: cycle 56 of 68-cycle slots after 130 cycles, signal after 80 more} -body {
+    set times [measure::hold_instants 1e-6 20e-9 64 8]
+    list [llength $times] [near [lindex $times 0] [expr {1e-6 + 186 * 20e-9}] 1e-15] \
+        [near [lindex $times 1] [expr {1e-6 + 254 * 20e-9}] 1e-15] \
+        [near [lindex $times 8] [expr {1e-6 + 810 * 20e-9}] 1e-15] \
+        [near [lindex $times 15] [expr {1e-6 + 1286 * 20e-9}] 1e-15]
+} -result {16 1 1 1 1}
+
+test plan-g16 {order-2 holds at gain 16: cycle 13 of 25-cycle slots after 90 cycles, signal after 60 more} -body {
+    set times [measure::hold_instants 0 20e-9 16 2]
+    list [llength $times] [near [lindex $times 0] [expr {103 * 20e-9}] 1e-15] \
+        [near [lindex $times 1] [expr {128 * 20e-9}] 1e-15] \
+        [near [lindex $times 2] [expr {213 * 20e-9}] 1e-15] [near [lindex $times 3] [expr {238 * 20e-9}] 1e-15]
+} -result {4 1 1 1 1}
+
+test plan-gain {a gain the plan does not have fails} -body {
+    measure::hold_instants 0 20e-9 32 8
+} -returnCodes error -result {the plan has no gain 32}
+
+test plan-order {an order other than 2, 4 or 8 fails} -body {
+    measure::hold_instants 0 20e-9 64 6
+} -returnCodes error -match glob -result {*not 2, 4 or 8}
+
+test plan-rtl {the plan's cycle counts are the sequencer's} -body {
+    set channel [open [file join $here .. rtl cms_sequencer.sv] r]
+    set rtl [read $channel]
+    close $channel
+    set found {}
+    foreach {name key} {setup_len setup slot_len slot transfer_len transfer track_end track} {
+        if {![regexp "$name\\s*=\\s*gain_next\\s*\\?\\s*8'd(\\d+)\\s*:\\s*8'd(\\d+)" $rtl -> high low]} {
+            lappend found "$name not found"
+            continue
+        }
+        lappend found [expr {[dict get $measure::plan 64 $key] == $high && [dict get $measure::plan 16 $key] == $low}]
+    }
+    set found
+} -result {1 1 1 1}
 
 # -----------------------------------------------------------------------------
 # CMS
@@ -219,6 +413,10 @@ test figure-print {a figure prints as name = value} -body {
 
 test figure-nan {a figure that is no number fails} -body {
     measure::figure error_mv nan
+} -returnCodes error -match glob -result {*not a number*}
+
+test figure-inf {an infinite figure fails} -body {
+    measure::figure error_mv -Inf
 } -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests
