@@ -22,10 +22,29 @@ divshare cms bench: one order-8 line of the CMS path, signal levels from .param 
 .param signal = {zero + 754*cycle - 10n}
 .param slot   = {68*cycle}
 
-* staircase levels, 17 mV units; the bench command sets level, the base of
-* the signal samples (0.6 V for the staircase, 0.4 V for the dark case)
-.param unit   = 17m
-.param base   = 0.4
+* Staircase levels in mV above the reset base and the signal base. The bench
+* command sets the signal base level and swing (1 for the staircase, 0 for
+* the flat dark case). A neighbouring slot held in place of any one slot, or a
+* sample, pair or half at twice its weight against its sharing partner, moves
+* the result by at least 4.5 mV, with the two means 193 mV apart.
+.param unit     = 1m
+.param base     = 0.4
+.param stair_r0 = {base + swing*2*unit}
+.param stair_r1 = {base + swing*42*unit}
+.param stair_r2 = {base + swing*4*unit}
+.param stair_r3 = {base + swing*96*unit}
+.param stair_r4 = {base + swing*6*unit}
+.param stair_r5 = {base + swing*66*unit}
+.param stair_r6 = {base + swing*0*unit}
+.param stair_r7 = {base + swing*36*unit}
+.param stair_s0 = {level + swing*70*unit}
+.param stair_s1 = {level + swing*106*unit}
+.param stair_s2 = {level + swing*30*unit}
+.param stair_s3 = {level + swing*110*unit}
+.param stair_s4 = {level + swing*66*unit}
+.param stair_s5 = {level + swing*104*unit}
+.param stair_s6 = {level + swing*0*unit}
+.param stair_s7 = {level + swing*108*unit}
 
 * -----------------------------------------------------------------------------
 * Supplies, 1 Ohm source resistance
@@ -69,23 +88,23 @@ xsequencer clk rst_n start ord1 ord0 g64 pix_rst pix_tx az cms0 cms1 cms2 cms3 c
 * Amplifier outputs: 1 kOhm, 2 ns edges, one level per sample slot
 * -----------------------------------------------------------------------------
 
-* reset levels, then signal levels in another order of the same units
-vamp amp 0 pwl(0 {base+0*unit}
-+ {reset+1*slot} {base+0*unit} {reset+1*slot+2n} {base+3*unit}
-+ {reset+2*slot} {base+3*unit} {reset+2*slot+2n} {base+1*unit}
-+ {reset+3*slot} {base+1*unit} {reset+3*slot+2n} {base+5*unit}
-+ {reset+4*slot} {base+5*unit} {reset+4*slot+2n} {base+2*unit}
-+ {reset+5*slot} {base+2*unit} {reset+5*slot+2n} {base+7*unit}
-+ {reset+6*slot} {base+7*unit} {reset+6*slot+2n} {base+4*unit}
-+ {reset+7*slot} {base+4*unit} {reset+7*slot+2n} {base+6*unit}
-+ {signal+0*slot} {base+6*unit} {signal+0*slot+2n} {level+6*unit}
-+ {signal+1*slot} {level+6*unit} {signal+1*slot+2n} {level+1*unit}
-+ {signal+2*slot} {level+1*unit} {signal+2*slot+2n} {level+4*unit}
-+ {signal+3*slot} {level+4*unit} {signal+3*slot+2n} {level+0*unit}
-+ {signal+4*slot} {level+0*unit} {signal+4*slot+2n} {level+7*unit}
-+ {signal+5*slot} {level+7*unit} {signal+5*slot+2n} {level+2*unit}
-+ {signal+6*slot} {level+2*unit} {signal+6*slot+2n} {level+5*unit}
-+ {signal+7*slot} {level+5*unit} {signal+7*slot+2n} {level+3*unit})
+* reset levels, then signal levels
+vamp amp 0 pwl(0 {stair_r0}
++ {reset+1*slot} {stair_r0} {reset+1*slot+2n} {stair_r1}
++ {reset+2*slot} {stair_r1} {reset+2*slot+2n} {stair_r2}
++ {reset+3*slot} {stair_r2} {reset+3*slot+2n} {stair_r3}
++ {reset+4*slot} {stair_r3} {reset+4*slot+2n} {stair_r4}
++ {reset+5*slot} {stair_r4} {reset+5*slot+2n} {stair_r5}
++ {reset+6*slot} {stair_r5} {reset+6*slot+2n} {stair_r6}
++ {reset+7*slot} {stair_r6} {reset+7*slot+2n} {stair_r7}
++ {signal+0*slot} {stair_r7} {signal+0*slot+2n} {stair_s0}
++ {signal+1*slot} {stair_s0} {signal+1*slot+2n} {stair_s1}
++ {signal+2*slot} {stair_s1} {signal+2*slot+2n} {stair_s2}
++ {signal+3*slot} {stair_s2} {signal+3*slot+2n} {stair_s3}
++ {signal+4*slot} {stair_s3} {signal+4*slot+2n} {stair_s4}
++ {signal+5*slot} {stair_s4} {signal+5*slot+2n} {stair_s5}
++ {signal+6*slot} {stair_s5} {signal+6*slot+2n} {stair_s6}
++ {signal+7*slot} {stair_s6} {signal+7*slot+2n} {stair_s7})
 ramp amp in 1k
 
 * -----------------------------------------------------------------------------

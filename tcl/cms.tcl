@@ -36,28 +36,54 @@ proc cms::instants {table path half} {
     return [lsort -real $found]
 }
 
-# The input is read 10 ns ahead of each instant, because the opening switch
-# kicks the input pin through the source resistance.
-proc cms::levels {table input times} {
+# Levels that the deck applies in the slots, reset slots first
+proc cms::deck_levels {params} {
+    variable order
     set levels {}
-    foreach time $times {
-        set level [measure::at $table $input [expr {$time - 10e-9}]]
-        set before [measure::at $table $input [expr {$time - 110e-9}]]
-        if {abs($level - $before) > 0.2e-3} {
-            error "$input still moves before the sample at [format %.3f [expr {$time * 1e6}]] us"
+    foreach phase {r s} {
+        for {set k 0} {$k < $order} {incr k} {
+            lappend levels [measure::param $params stair_$phase$k]
         }
-        lappend levels $level
     }
     return $levels
 }
 
-proc cms::line {table path input output buffer halfh halfl} {
+# The plan's hold instants of the order-8 gain-64 line, from the deck's
+# schedule. zero is the edge after the one that takes start.
+proc cms::planned {params} {
+    variable order
+    set cycle [measure::param $params cycle]
+    set first [expr {[measure::param $params zero] - $cycle}]
+    return [measure::hold_instants $first $cycle 64 $order]
+}
+
+# The input must read the deck's level just ahead of every planned hold,
+# because the opening switch kicks the input pin through the source
+# resistance.
+proc cms::applied {table input instants levels} {
+    if {[llength $instants] != [llength $levels]} {
+        error "[llength $instants] planned holds against [llength $levels] deck levels"
+    }
+    foreach time $instants level $levels {
+        set read [measure::at $table $input [expr {$time - 10e-9}]]
+        if {abs($read - $level) > 0.5e-3} {
+            error "$input reads [format %.4f $read] V before the hold planned at\
+                [format %.3f [expr {$time * 1e6}]] us, but the deck applies [format %.4f $level] V"
+        }
+    }
+}
+
+# Expected result from the deck's levels; the network's own holds are only
+# counted, because their instants say nothing of the slot they took.
+proc cms::line {table path output buffer halfh halfl levels} {
     variable order
     set times [instants $table $path $halfh]
     if {[llength $times] != 2 * $order} {
         error "$path has [llength $times] sampling instants, not [expr {2 * $order}]"
     }
-    set levels [levels $table $input $times]
+    if {[llength $levels] != 2 * $order} {
+        error "[llength $levels] deck levels, not [expr {2 * $order}]"
+    }
     set expected [measure::cms_expected [lrange $levels 0 $order-1] [lrange $levels $order end]]
 
     # result at the end of the ADC sampling window, subtraction switch closed

@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl cms.tcl]
+source [file join $here .. tcl bench.tcl]
 
 # Gate pulses of one path at 3.3 V, edges of 1 ns, on a 1 ns grid
 proc pulse {t pulses} {
@@ -52,14 +53,6 @@ test cms-instants {holds are the bus-gate falls while the track gate is high} -b
     list [llength $times] [near [lindex $times 0] 150e-9 1e-9] [near [lindex $times 1] 300e-9 1e-9]
 } -result {2 1 1}
 
-test cms-levels {levels are read just ahead of each instant} -body {
-    cms::levels [gates 20e-9 30e-9] v(in) {150e-9 300e-9}
-} -result {0.4 0.45}
-
-test cms-levels-moving {an input still moving at the sample fails} -body {
-    cms::levels [gates 20e-9 30e-9 1] v(in) {150e-9 400e-9}
-} -returnCodes error -match glob -result {v(in) still moves*}
-
 test cms-gap-bus {the smaller of two hand-overs, the bus one} -body {
     near [cms::gap [gates 15e-9 30e-9] p 1.65] 15e-9 1.5e-9
 } -result 1
@@ -71,5 +64,238 @@ test cms-gap-cap {the smaller of two hand-overs, the capacitor one} -body {
 test cms-gap-overlap {a switch closing before another opens is a negative gap} -body {
     expr {[cms::gap [gates 20e-9 -5e-9] p 1.65] < 0}
 } -result 1
+
+# -----------------------------------------------------------------------------
+# One order-8 line on the deck's own schedule and levels
+# -----------------------------------------------------------------------------
+
+# The cms deck's parameters as the bench composes its staircase case
+proc deck {{level 0.55} {swing 1}} {
+    measure::deck_params "[bench::expand [file join $::here .. benches cms.sp]]\n.param level = $level\n.param swing = $swing"
+}
+
+# A synthetic line on the plan's instants. The input steps to each slot's
+# level 5 ns after the hold before it, the holder gate falls 2.5 ns after
+# each planned hold, and the network output is the CMS of what was held,
+# plus offset. Options: applied (levels on the input), held (levels the
+# network took), holds (planned holds that get a holder gate), subtract and
+# strobe (after the last hold).
+proc line_wave {params args} {
+    set levels [cms::deck_levels $params]
+    set planned [cms::planned $params]
+    set every {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend every $k
+    }
+    array set option [list applied $levels held $levels offset 1e-3 holds $every \
+        subtract 500e-9 strobe 1.4e-6]
+    array set option $args
+    set vcm 0.70
+    set result [expr {$vcm + [measure::cms_expected [lrange $option(held) 0 7] [lrange $option(held) 8 end]] + $option(offset)}]
+    set last [lindex $planned end]
+    set path [makeFile {} cms_line.txt]
+    set channel [open $path w]
+    puts $channel "time v(in) v(x) v(out) v(vcm) v(sample) v(p.s0) v(p.s1) v(p.s2) v(p.s3) v(p.s4) v(p.s5) v(p.s6) v(p.s7) v(p.s8)"
+    set end [expr {$last + $option(strobe) + 1e-6}]
+    for {set i 0} {$i * 5e-9 <= $end} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set slot 0
+        while {$slot < 15 && $t >= [lindex $planned $slot] + 5e-9} {
+            incr slot
+        }
+        set in [lindex $option(applied) $slot]
+        set track 0.0
+        set hold 0.0
+        foreach k $option(holds) {
+            set time [lindex $planned $k]
+            if {$t > $time - 100e-9 && $t < $time + 20e-9} {
+                set track 3.3
+            }
+            if {$t > $time - 80e-9 && $t < $time + 2.5e-9} {
+                set hold 3.3
+            }
+        }
+        set subtract [expr {$t > $last + $option(subtract) ? 3.3 : 0.0}]
+        set sample [expr {$t > $last + 600e-9 && $t < $last + $option(strobe) ? 1.2 : 0.0}]
+        set x [expr {$subtract > 0 ? $result : $vcm}]
+        puts $channel [format "%.4e %.6f %.6f %.6f %.3f %g %g %g 0 0 0 0 %g 0 0" \
+            $t $in $x [expr {$x + 1.0}] $vcm $sample $track $hold $subtract]
+    }
+    close $channel
+    return [measure::read_table $path]
+}
+
+test cms-deck-levels {the deck's sixteen levels, reset slots first} -body {
+    set levels [cms::deck_levels [deck]]
+    list [llength $levels] [near [lindex $levels 0] 0.402 1e-12] [near [lindex $levels 7] 0.436 1e-12] \
+        [near [lindex $levels 8] 0.620 1e-12] [near [lindex $levels 15] 0.658 1e-12]
+} -result {16 1 1 1 1}
+
+test cms-deck-dark {the dark case holds every slot at the reset base} -body {
+    lsort -unique [cms::deck_levels [deck 0.4 0]]
+} -result 0.4
+
+test cms-deck-missing {a deck without a slot's level fails} -body {
+    cms::deck_levels [dict remove [deck] stair_s7]
+} -returnCodes error -result {the deck has no .param stair_s7}
+
+test cms-planned {the plan holds the first slot 186 cycles after the edge that takes start} -body {
+    set planned [cms::planned [deck]]
+    list [llength $planned] [near [lindex $planned 0] [expr {1.52e-6 + 186 * 20e-9}] 1e-15]
+} -result {16 1}
+
+test cms-line-known {the expected result is the deck's, the error the network's offset} -body {
+    set params [deck]
+    set line [cms::line [line_wave $params] p v(x) v(out) 1.65 0.6 [cms::deck_levels $params]]
+    list [near [dict get $line expected] -0.19275 1e-9] \
+        [near [expr {[dict get $line result] - [dict get $line expected]}] 1e-3 1e-6]
+} -result {1 1}
+
+test cms-line-slot-twice {a network that holds slot 3 twice and never slot 2 is 11.5 mV off} -body {
+    set params [deck]
+    set held [lreplace [cms::deck_levels $params] 2 2 [lindex [cms::deck_levels $params] 3]]
+    set line [cms::line [line_wave $params held $held offset 0] p v(x) v(out) 1.65 0.6 [cms::deck_levels $params]]
+    near [expr {[dict get $line result] - [dict get $line expected]}] 11.5e-3 1e-6
+} -result 1
+
+test cms-line-count {a missing hold fails} -body {
+    set params [deck]
+    cms::line [line_wave $params holds {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}] p v(x) v(out) 1.65 0.6 [cms::deck_levels $params]
+} -returnCodes error -result {p has 15 sampling instants, not 16}
+
+test cms-line-subtraction {no subtraction after the last hold fails} -body {
+    set params [deck]
+    cms::line [line_wave $params subtract 1e-3] p v(x) v(out) 1.65 0.6 [cms::deck_levels $params]
+} -returnCodes error -match glob -result {p: no single subtraction and ADC window*}
+
+test cms-line-window {an ADC window that closes before the subtraction fails} -body {
+    set params [deck]
+    cms::line [line_wave $params subtract 1.2e-6 strobe 1.205e-6] p v(x) v(out) 1.65 0.6 [cms::deck_levels $params]
+} -returnCodes error -result {p: the ADC window closes before the subtraction}
+
+test cms-line-levels {a level list of the wrong length fails} -body {
+    set params [deck]
+    cms::line [line_wave $params] p v(x) v(out) 1.65 0.6 [lrange [cms::deck_levels $params] 1 end]
+} -returnCodes error -result {15 deck levels, not 16}
+
+test cms-applied {the input reads each deck level just ahead of its planned hold} -body {
+    set params [deck]
+    cms::applied [line_wave $params] v(in) [cms::planned $params] [cms::deck_levels $params]
+} -result {}
+
+test cms-applied-wrong {an input that is not the deck's level at a planned hold fails} -body {
+    set params [deck]
+    set applied [lreplace [cms::deck_levels $params] 5 5 0.47]
+    cms::applied [line_wave $params applied $applied] v(in) [cms::planned $params] [cms::deck_levels $params]
+} -returnCodes error -match glob -result {v(in) reads 0.4700 V before the hold planned at *, but the deck applies 0.4660 V}
+
+test cms-applied-count {unequal counts of holds and levels fail} -body {
+    set params [deck]
+    cms::applied [line_wave $params] v(in) [lrange [cms::planned $params] 0 7] [cms::deck_levels $params]
+} -returnCodes error -result {8 planned holds against 16 deck levels}
+
+# -----------------------------------------------------------------------------
+# Staircase
+# -----------------------------------------------------------------------------
+
+# Smallest shift of one phase mean, over the one-sample slips: a neighbouring
+# slot held in place of a slot, and at each level of the binary sharing tree
+# one sample, pair or half at twice its weight against its partner
+proc slip {levels} {
+    set order [llength $levels]
+    set nominal [measure::mean $levels]
+    set smallest Inf
+    for {set k 0} {$k < $order} {incr k} {
+        foreach neighbour [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$neighbour >= 0 && $neighbour < $order} {
+                set slipped [lreplace $levels $k $k [lindex $levels $neighbour]]
+                set smallest [expr {min($smallest, abs([measure::mean $slipped] - $nominal))}]
+            }
+        }
+    }
+    for {set size 1} {$size < $order} {incr size $size} {
+        for {set first 0} {$first < $order} {incr first [expr {2 * $size}]} {
+            set one [lrange $levels $first [expr {$first + $size - 1}]]
+            set other [lrange $levels [expr {$first + $size}] [expr {$first + 2 * $size - 1}]]
+            set sum 0.0
+            foreach a $one b $other {
+                set sum [expr {$sum + $a - $b}]
+            }
+            set smallest [expr {min($smallest, abs($sum) / $order)}]
+        }
+    }
+    return $smallest
+}
+
+proc slip_both {levels order} {
+    expr {min([slip [lrange $levels 0 $order-1]], [slip [lrange $levels $order end]])}
+}
+
+test slip-known {an even ramp of 8 mV steps moves by 1 mV when a neighbour is held} -body {
+    near [slip {0 8e-3 16e-3 24e-3 32e-3 40e-3 48e-3 56e-3}] 1e-3 1e-12
+} -result 1
+
+test slip-half {two halves whose sums differ by 32 mV: the half-level slip, 4 mV, is the least} -body {
+    near [slip {0 0.1 0.2 0.3 0.008 0.108 0.208 0.308}] 4e-3 1e-12
+} -result 1
+
+test slip-old {the earlier staircase of 17 mV units moves by only 2.1 mV} -body {
+    set old {}
+    foreach units {0 3 1 5 2 7 4 6 6 1 4 0 7 2 5 3} {
+        lappend old [expr {0.4 + 17e-3 * $units}]
+    }
+    near [slip_both $old 8] 2.125e-3 1e-9
+} -result 1
+
+test staircase-cms {every one-sample slip moves the cms result by at least 4 mV} -body {
+    set shift [slip_both [cms::deck_levels [deck]] 8]
+    list [expr {$shift >= 4e-3}] [format %.1f [expr {1e3 * $shift}]]
+} -result {1 4.5}
+
+test staircase-range {the staircase stays in 0.40 to 0.66 V with its means 193 mV apart} -body {
+    set levels [lsort -real [cms::deck_levels [deck]]]
+    list [expr {[lindex $levels 0] >= 0.4 - 1e-12}] [expr {[lindex $levels end] <= 0.66 + 1e-12}] \
+        [format %.2f [expr {-1e3 * [measure::cms_expected [lrange [cms::deck_levels [deck]] 0 7] [lrange [cms::deck_levels [deck]] 8 end]]}]]
+} -result {1 1 192.75}
+
+test staircase-shape {unequal steps, and the signal pattern no shifted copy of the reset one} -body {
+    set levels [cms::deck_levels [deck]]
+    set steps {}
+    set offsets {}
+    foreach phase {0 8} {
+        for {set k 1} {$k < 8} {incr k} {
+            lappend steps [format %.4f [expr {abs([lindex $levels [expr {$phase + $k}]] - [lindex $levels [expr {$phase + $k - 1}]])}]]
+        }
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        lappend offsets [format %.4f [expr {[lindex $levels $k+8] - [lindex $levels $k]}]]
+    }
+    list [llength [lsort -unique [lrange $steps 0 6]]] [llength [lsort -unique [lrange $steps 7 end]]] \
+        [expr {[llength [lsort -unique $offsets]] > 1}]
+} -result {7 7 1}
+
+# The line decks step the staircase in volts; divided by unit they are the
+# intended mV at the amplifier output
+proc line_pattern {name prefix order} {
+    set params [measure::deck_params [bench::expand [file join $::here .. benches $name]]]
+    set unit [measure::param $params unit]
+    set levels {}
+    foreach phase {r s} {
+        for {set k 0} {$k < $order} {incr k} {
+            lappend levels [expr {1e-3 * [measure::param $params ${prefix}_$phase$k] / $unit}]
+        }
+    }
+    return $levels
+}
+
+test staircase-o8g64 {the order-8 line's staircase moves by at least 4 mV for any one-sample slip} -body {
+    format %.2f [expr {1e3 * [slip_both [line_pattern line_o8g64.sp stair 8] 8]}]
+} -result 4.95
+
+test staircase-g16 {the gain-16 lines' staircases move by at least 4 mV for any one-sample slip} -body {
+    list [format %.1f [expr {1e3 * [slip_both [line_pattern line_g16.sp stair1 2] 2]}]] \
+        [format %.1f [expr {1e3 * [slip_both [line_pattern line_g16.sp stair2 2] 2]}]] \
+        [format %.1f [expr {1e3 * [slip_both [line_pattern line_g16.sp stair4 4] 4]}]]
+} -result {12.0 12.0 6.0}
 
 cleanupTests
