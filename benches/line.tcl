@@ -10,8 +10,8 @@ source [file join $root tcl line.tcl]
 # Each part starts from power-up. The order-8 line alone is the longest run,
 # so the gain-16 lines go in a second ngspice beside it.
 set parts {
-    line_o8g64 {{o8g64 8}}
-    line_g16   {{first_o2g16 2} {o2g16 2} {o4g16 4}}
+    line_o8g64 {{o8g64 8 64 zero}}
+    line_g16   {{first_o2g16 2 16 zero1} {o2g16 2 16 zero2} {o4g16 4 16 zero4}}
 }
 
 set folder $env(SIGNOFF_DIR)
@@ -26,15 +26,15 @@ if {[catch {bench::run $decks} logs]} {
 set figures {}
 foreach {part modes} $parts {
     if {[catch {
+        set params [measure::read_deck [dict get $decks $part]]
         set table [measure::read_table [file join $folder $part.txt]]
-        lappend figures {*}[line::analyse $table $modes]
+        lappend figures {*}[line::analyse $table $params $modes]
     } message]} {
         measure::fail "line bench, $part: $message"
     }
 }
-if {![regexp -line {^power_mw\s*=\s*(\S+)} [dict get $logs line_o8g64] -> power]
-        || ![string is double -strict $power]} {
-    measure::fail "line bench: the order-8 part printed no power"
+if {[catch {line::power [dict get $logs line_o8g64]} power]} {
+    measure::fail "line bench: $power"
 }
 line::report $figures
 measure::figure power_mw $power

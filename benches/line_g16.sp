@@ -7,8 +7,8 @@ divshare line bench, two order-2 lines and an order-4 line at gain 16, from powe
 .include line_chain.sp
 
 * -----------------------------------------------------------------------------
-* Schedule: starts, first cycles, and staircase steps three cycles into each
-* slot. The first line starts 3.5 us after power-up, when the column line has
+* Schedule: starts, first cycles, and the slots the staircase steps from. The
+* first line starts 3.5 us after power-up, when the column line has
 * charged. It charges the holders from 0 V and is printed apart.
 * -----------------------------------------------------------------------------
 
@@ -25,9 +25,28 @@ divshare line bench, two order-2 lines and an order-4 line at gain 16, from powe
 .param reset4  = {zero4 + 93*cycle}
 .param signal4 = {zero4 + 253*cycle}
 
-* staircase volts per 17 mV at the amplifier output, transfer current
-.param unit = -48m
+* Staircase in mV at the amplifier output, about the levels each line takes
+* with no staircase at tt (reset 0.415, 0.53 and 0.526 V, signal 0.611,
+* 0.713 and 0.708 V), so that every sample lies from 0.40 to 0.66 V. unit is
+* the staircase volts per mV there.
+.param unit = -4.68m
 .param itx  = 155p
+.param stair1_r0 = {-10*unit}
+.param stair1_r1 = {20*unit}
+.param stair1_s0 = {20*unit}
+.param stair1_s1 = {44*unit}
+.param stair2_r0 = {-125*unit}
+.param stair2_r1 = {-95*unit}
+.param stair2_s0 = {-82*unit}
+.param stair2_s1 = {-58*unit}
+.param stair4_r0 = {-121*unit}
+.param stair4_r1 = {-61*unit}
+.param stair4_r2 = {-117*unit}
+.param stair4_r3 = {-93*unit}
+.param stair4_s0 = {-81*unit}
+.param stair4_s1 = {-53*unit}
+.param stair4_s2 = {-113*unit}
+.param stair4_s3 = {-59*unit}
 
 vstart start_source 0 pwl(0 0
 + {start1} 0 {start1+0.2n} {vdd} {start1+20n} {vdd} {start1+20.2n} 0
@@ -41,22 +60,28 @@ rord0  ord0_source ord0 50
 rgain  g64 0 50
 vtx    tx_amplitude 0 {itx}
 
-* unequal steps, the signal pattern no shifted copy of the reset one
+* The first reset step waits for autozero to end, the first signal step for
+* the transfer; the others come two cycles after the hold of the slot before,
+* ahead of its shares, to leave the amplifier most of a slot to settle.
 vstair stair 0 pwl(0 0
-+ {reset1+1*25*cycle} {0*unit} {reset1+1*25*cycle+2n} {3*unit}
-+ {signal1+0*25*cycle} {3*unit} {signal1+0*25*cycle+2n} {2*unit}
-+ {signal1+1*25*cycle} {2*unit} {signal1+1*25*cycle+2n} {0*unit}
-+ {start2-100n} {0*unit} {start2-98n} 0
-+ {reset2+1*25*cycle} {0*unit} {reset2+1*25*cycle+2n} {3*unit}
-+ {signal2+0*25*cycle} {3*unit} {signal2+0*25*cycle+2n} {2*unit}
-+ {signal2+1*25*cycle} {2*unit} {signal2+1*25*cycle+2n} {0*unit}
-+ {start4-100n} {0*unit} {start4-98n} 0
-+ {reset4+1*25*cycle} {0*unit} {reset4+1*25*cycle+2n} {3*unit}
-+ {reset4+2*25*cycle} {3*unit} {reset4+2*25*cycle+2n} {1*unit}
-+ {reset4+3*25*cycle} {1*unit} {reset4+3*25*cycle+2n} {2*unit}
-+ {signal4+1*25*cycle} {2*unit} {signal4+1*25*cycle+2n} {0*unit}
-+ {signal4+2*25*cycle} {0*unit} {signal4+2*25*cycle+2n} {3*unit}
-+ {signal4+3*25*cycle} {3*unit} {signal4+3*25*cycle+2n} {1*unit})
++ {reset1-16*cycle} 0 {reset1-16*cycle+2n} {stair1_r0}
++ {reset1+11*cycle} {stair1_r0} {reset1+11*cycle+2n} {stair1_r1}
++ {signal1-34*cycle} {stair1_r1} {signal1-34*cycle+2n} {stair1_s0}
++ {signal1+11*cycle} {stair1_s0} {signal1+11*cycle+2n} {stair1_s1}
++ {start2-100n} {stair1_s1} {start2-98n} 0
++ {reset2-16*cycle} 0 {reset2-16*cycle+2n} {stair2_r0}
++ {reset2+11*cycle} {stair2_r0} {reset2+11*cycle+2n} {stair2_r1}
++ {signal2-34*cycle} {stair2_r1} {signal2-34*cycle+2n} {stair2_s0}
++ {signal2+11*cycle} {stair2_s0} {signal2+11*cycle+2n} {stair2_s1}
++ {start4-100n} {stair2_s1} {start4-98n} 0
++ {reset4-16*cycle} 0 {reset4-16*cycle+2n} {stair4_r0}
++ {reset4+11*cycle} {stair4_r0} {reset4+11*cycle+2n} {stair4_r1}
++ {reset4+36*cycle} {stair4_r1} {reset4+36*cycle+2n} {stair4_r2}
++ {reset4+61*cycle} {stair4_r2} {reset4+61*cycle+2n} {stair4_r3}
++ {signal4-34*cycle} {stair4_r3} {signal4-34*cycle+2n} {stair4_s0}
++ {signal4+11*cycle} {stair4_s0} {signal4+11*cycle+2n} {stair4_s1}
++ {signal4+36*cycle} {stair4_s1} {signal4+36*cycle+2n} {stair4_s2}
++ {signal4+61*cycle} {stair4_s2} {signal4+61*cycle+2n} {stair4_s3})
 
 .control
 set wr_singlescale

@@ -7,7 +7,7 @@ divshare line bench, order 8 at gain 64, from power-up
 .include line_chain.sp
 
 * -----------------------------------------------------------------------------
-* Schedule: start, first cycle, and staircase steps three cycles into each slot.
+* Schedule: start, first cycle, and the slots the staircase steps from.
 * The line starts 3.5 us after power-up: the 5 uA column source needs about
 * 2.5 us to charge the line and Cin to their level.
 * -----------------------------------------------------------------------------
@@ -17,9 +17,29 @@ divshare line bench, order 8 at gain 64, from power-up
 .param reset  = {zero + 133*cycle}
 .param signal = {zero + 757*cycle}
 
-* staircase volts per 17 mV at the amplifier output, transfer current
-.param unit = -12m
+* Staircase in mV at the amplifier output, about the levels it takes with no
+* staircase (0.44 V in reset, 0.618 V in signal at tt), so that every sample
+* lies from 0.40 to 0.66 V. unit is the staircase volts per mV there. The
+* steps are 1.1 times those of the cms bench, because the output has not
+* quite settled at the holds.
+.param unit = -1.17m
 .param itx  = 38p
+.param stair_r0 = {-32.8*unit}
+.param stair_r1 = {11.2*unit}
+.param stair_r2 = {-30.6*unit}
+.param stair_r3 = {70.6*unit}
+.param stair_r4 = {-28.4*unit}
+.param stair_r5 = {37.6*unit}
+.param stair_r6 = {-35*unit}
+.param stair_r7 = {4.6*unit}
+.param stair_s0 = {-7*unit}
+.param stair_s1 = {32.6*unit}
+.param stair_s2 = {-51*unit}
+.param stair_s3 = {37*unit}
+.param stair_s4 = {-11.4*unit}
+.param stair_s5 = {30.4*unit}
+.param stair_s6 = {-84*unit}
+.param stair_s7 = {34.8*unit}
 
 vstart start_source 0 pwl(0 0 {start} 0 {start+0.2n} {vdd} {start+20n} {vdd} {start+20.2n} 0)
 rstart start_source start 50
@@ -31,22 +51,26 @@ vgain  gain_source 0 pwl(0 0 0.5u {vdd})
 rgain  gain_source g64 50
 vtx    tx_amplitude 0 {itx}
 
-* unequal steps, the signal pattern no shifted copy of the reset one
+* The first reset step waits for autozero to end, the first signal step for
+* the transfer; the others come three cycles after the hold of the slot
+* before, once its track switch is open.
 vstair stair 0 pwl(0 0
-+ {reset+1*68*cycle} {0*unit} {reset+1*68*cycle+2n} {3*unit}
-+ {reset+2*68*cycle} {3*unit} {reset+2*68*cycle+2n} {1*unit}
-+ {reset+3*68*cycle} {1*unit} {reset+3*68*cycle+2n} {5*unit}
-+ {reset+4*68*cycle} {5*unit} {reset+4*68*cycle+2n} {2*unit}
-+ {reset+5*68*cycle} {2*unit} {reset+5*68*cycle+2n} {7*unit}
-+ {reset+6*68*cycle} {7*unit} {reset+6*68*cycle+2n} {4*unit}
-+ {reset+7*68*cycle} {4*unit} {reset+7*68*cycle+2n} {6*unit}
-+ {signal+1*68*cycle} {6*unit} {signal+1*68*cycle+2n} {1*unit}
-+ {signal+2*68*cycle} {1*unit} {signal+2*68*cycle+2n} {4*unit}
-+ {signal+3*68*cycle} {4*unit} {signal+3*68*cycle+2n} {0*unit}
-+ {signal+4*68*cycle} {0*unit} {signal+4*68*cycle+2n} {7*unit}
-+ {signal+5*68*cycle} {7*unit} {signal+5*68*cycle+2n} {2*unit}
-+ {signal+6*68*cycle} {2*unit} {signal+6*68*cycle+2n} {5*unit}
-+ {signal+7*68*cycle} {5*unit} {signal+7*68*cycle+2n} {3*unit})
++ {reset-31*cycle} 0 {reset-31*cycle+2n} {stair_r0}
++ {reset+55*cycle} {stair_r0} {reset+55*cycle+2n} {stair_r1}
++ {reset+123*cycle} {stair_r1} {reset+123*cycle+2n} {stair_r2}
++ {reset+191*cycle} {stair_r2} {reset+191*cycle+2n} {stair_r3}
++ {reset+259*cycle} {stair_r3} {reset+259*cycle+2n} {stair_r4}
++ {reset+327*cycle} {stair_r4} {reset+327*cycle+2n} {stair_r5}
++ {reset+395*cycle} {stair_r5} {reset+395*cycle+2n} {stair_r6}
++ {reset+463*cycle} {stair_r6} {reset+463*cycle+2n} {stair_r7}
++ {signal-54*cycle} {stair_r7} {signal-54*cycle+2n} {stair_s0}
++ {signal+55*cycle} {stair_s0} {signal+55*cycle+2n} {stair_s1}
++ {signal+123*cycle} {stair_s1} {signal+123*cycle+2n} {stair_s2}
++ {signal+191*cycle} {stair_s2} {signal+191*cycle+2n} {stair_s3}
++ {signal+259*cycle} {stair_s3} {signal+259*cycle+2n} {stair_s4}
++ {signal+327*cycle} {stair_s4} {signal+327*cycle+2n} {stair_s5}
++ {signal+395*cycle} {stair_s5} {signal+395*cycle+2n} {stair_s6}
++ {signal+463*cycle} {stair_s6} {signal+463*cycle+2n} {stair_s7})
 
 .control
 set wr_singlescale

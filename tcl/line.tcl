@@ -3,8 +3,9 @@
 # =============================================================================
 
 namespace eval line {
-    # one row a line, in the order the bench runs them: label and CMS order
-    variable modes {{o8g64 8} {o2g16 2} {o4g16 4}}
+    # one row a line, in the order the bench runs them: label, CMS order,
+    # gain and the deck parameter of its first cycle
+    variable modes {{o8g64 8 64 zero} {o2g16 2 16 zero2} {o4g16 4 16 zero4}}
 
     # ADC load settled: within a tenth of the 2 mV CMS limit
     variable adc_tolerance 0.2e-3
@@ -33,8 +34,11 @@ proc line::holds {table level from to} {
     return [lsort -real $found]
 }
 
-# Figures of one line between its busy edges
-proc line::one {table label order start strobe level} {
+# Figures of one line between its busy edges. The expected result takes the
+# amplifier output ahead of the holds that the plan names; the network's own
+# holds are only counted, because their instants say nothing of the slot
+# they took.
+proc line::one {table label order start strobe level planned} {
     variable adc_tolerance
     variable cms_limit
     variable final_delay
@@ -44,12 +48,18 @@ proc line::one {table label order start strobe level} {
     if {[llength $holds] != 2 * $order} {
         error "$label: [llength $holds] sampling instants, not [expr {2 * $order}]"
     }
+    if {[llength $planned] != 2 * $order} {
+        error "$label: [llength $planned] planned holds, not [expr {2 * $order}]"
+    }
+    if {[lindex $planned 0] <= $start || [lindex $planned end] >= $strobe} {
+        error "$label: the planned holds do not lie between the line's start and strobe"
+    }
     set reset {}
     set signal {}
-    foreach time [lrange $holds 0 $order-1] {
+    foreach time [lrange $planned 0 $order-1] {
         lappend reset [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
     }
-    foreach time [lrange $holds $order end] {
+    foreach time [lrange $planned $order end] {
         lappend signal [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
     }
     set expected [measure::cms_expected $reset $signal]
@@ -87,10 +97,13 @@ proc line::one {table label order start strobe level} {
         headroom $headroom reset $reset signal $signal]
 }
 
-proc line::analyse {table {modes {}}} {
+# params are the deck's parameters; zero in the decks is the edge after the
+# one that takes start
+proc line::analyse {table params {modes {}}} {
     if {$modes eq ""} {
         set modes $line::modes
     }
+    set cycle [measure::param $params cycle]
     set level [expr {0.5 * [measure::at $table v(vddh) [lindex [dict get $table [dict get $table _scale]] end]]}]
     set starts [measure::edges $table v(busy) 0.5 rise]
     set ends [measure::edges $table v(sample) 0.5 fall]
@@ -99,13 +112,23 @@ proc line::analyse {table {modes {}}} {
     }
     set results {}
     foreach mode $modes start $starts strobe $ends {
-        lassign $mode label order
+        lassign $mode label order gain zero
         if {$strobe <= $start} {
             error "$label: strobe at $strobe before the line starts at $start"
         }
-        lappend results [one $table $label $order $start $strobe $level]
+        set first [expr {[measure::param $params $zero] - $cycle}]
+        set planned [measure::hold_instants $first $cycle $gain $order]
+        lappend results [one $table $label $order $start $strobe $level $planned]
     }
     return $results
+}
+
+# Power figure that the order-8 part prints in its log
+proc line::power {log} {
+    if {![regexp -line {^power_mw\s*=\s*(\S+)\s*$} $log -> power] || ![measure::finite $power]} {
+        error "the order-8 part printed no power"
+    }
+    return $power
 }
 
 # A line that is not complete gets no time: the bench says why instead

@@ -8,89 +8,188 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl line.tcl]
-set line::modes {{o2g16 2}}
 
-# Gate pulse: high between on and off, with 1 ns edges
+# Gain-16 order-2 line whose cycle 0 is at 1 us: holds planned at 3.06,
+# 3.56, 5.26 and 5.76 us
+set params [measure::deck_params ".param cycle = 20n\n.param zero2 = 1.02u"]
+set modes {{o2g16 2 16 zero2}}
+
 proc gate {t on off} {
     expr {$t > $on && $t < $off ? 3.3 : 0.0}
-}
-
-# One order-2 line: busy from 1 us, strobe at 7 us, subtraction at 5 us.
-# Reset samples 0.40 and 0.45 V, signal samples 0.62 and 0.60 V, so the
-# expected result is -185 mV; the network gives it with an offset.
-proc line_table {args} {
-    array set option {offset 1e-3 adc_tau 50e-9 holds 4 vcm 0.70}
-    array set option $args
-    set path [makeFile {} line_wave.txt]
-    set channel [open $path w]
-    puts $channel "time v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm) v(xdut.xcms.s0) v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)"
-    set result [expr {$option(vcm) - 0.185 + $option(offset)}]
-    for {set i 0} {$i <= 8000} {incr i} {
-        set t [expr {$i * 1e-9}]
-        set busy [expr {$t >= 1e-6 && $t < 7e-6 ? 1.2 : 0.0}]
-        set sample [expr {$t >= 6.2e-6 && $t < 7e-6 ? 1.2 : 0.0}]
-        set aout [expr {$t < 2.2e-6 ? 0.40 : $t < 3.5e-6 ? 0.45 : $t < 4.2e-6 ? 0.62 : 0.60}]
-        set x [expr {$t < 5e-6 ? $option(vcm) : $result}]
-        set out [expr {$x + 1.0}]
-        set adc [expr {$t < 5e-6 ? $option(vcm) + 1.0 : $result + 1.0 + 0.185 * exp(-($t - 5e-6) / $option(adc_tau))}]
-        if {$t > 7.02e-6} {
-            set adc [expr {$result + 1.0 + 0.185 * exp(-(7.02e-6 - 5e-6) / $option(adc_tau))}]
-        }
-        set s0 [expr {max([gate $t 1.5e-6 2.05e-6], [gate $t 2.1e-6 2.55e-6], [gate $t 3.5e-6 4.05e-6], [gate $t 4.1e-6 4.55e-6])}]
-        set s1 [expr {max([gate $t 1.5e-6 2.0e-6], [gate $t 2.6e-6 2.7e-6])}]
-        set s2 [expr {max([gate $t 2.1e-6 2.5e-6], [gate $t 2.6e-6 2.7e-6], [gate $t 4.1e-6 4.5e-6], [gate $t 4.6e-6 4.7e-6])}]
-        set s5 [expr {max([gate $t 3.5e-6 4.0e-6], [gate $t 4.6e-6 4.7e-6])}]
-        if {$option(holds) < 4} {
-            set s5 0.0
-        }
-        puts $channel [format "%.4e %g %g %.7f %.7f 2.4 3.3 %.6f %.7f %.3f %g %g %g 0 0 %g" \
-            $t $busy $sample $out $adc $aout $x $option(vcm) $s0 $s1 $s2 $s5]
-    }
-    close $channel
-    return [measure::read_table $path]
 }
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
+# One order-2 line. The amplifier output takes 0.40 and 0.45 V in the reset
+# slots and 0.62 and 0.60 V in the signal slots, each until 5 ns after its
+# planned hold, so the expected result is -185 mV. The holder gates fall
+# 2.5 ns after the planned holds; shares follow with the track gate low.
+# holds 3 leaves the last hold out, holds 5 adds one in the second slot.
+# busy falls 100 ns after the strobe, and the column sits 0.9 V below VDDH at
+# the first reset hold and 1.1 V at the second (col_low swaps them).
+proc line_table {args} {
+    array set option {offset 1e-3 adc_tau 50e-9 holds 4 vcm 0.70 col_low 0
+                      busy_from 1e-6 busy_to 7.2e-6 strobe 7.1e-6}
+    array set option $args
+    set planned [measure::hold_instants 1e-6 20e-9 16 2]
+    set levels {0.40 0.45 0.62 0.60 0.58}
+    set cols [expr {$option(col_low) ? {2.2 2.4} : {2.4 2.2}}]
+    set path [makeFile {} line_wave.txt]
+    set channel [open $path w]
+    puts $channel "time v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm) v(xdut.xcms.s0) v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)"
+    set result [expr {$option(vcm) - 0.185 + $option(offset)}]
+    set subtract 6.04e-6
+    set holds [lrange $planned 0 $option(holds)-1]
+    if {$option(holds) > 4} {
+        lappend holds [expr {[lindex $planned 1] + 500e-9}]
+    }
+    for {set i 0} {$i <= 8200} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set busy [expr {$t >= $option(busy_from) && $t < $option(busy_to) ? 1.2 : 0.0}]
+        set sample [expr {$t >= 6.3e-6 && $t < $option(strobe) ? 1.2 : 0.0}]
+        set slot 0
+        while {$slot < 4 && $t >= [lindex $planned $slot] + 5e-9} {
+            incr slot
+        }
+        set aout [lindex $levels $slot]
+        set col [lindex $cols [expr {$t < 3.3e-6 ? 0 : 1}]]
+        set x [expr {$t < $subtract ? $option(vcm) : $result}]
+        set out [expr {$x + 1.0}]
+        set settle [expr {min($t, $option(strobe) + 20e-9)}]
+        set adc [expr {$t < $subtract ? $option(vcm) + 1.0 \
+                       : $result + 1.0 + 0.185 * exp(-($settle - $subtract) / $option(adc_tau))}]
+        set s0 0.0
+        set s1 0.0
+        set s2 0.0
+        set s5 0.0
+        foreach time $holds gate [lrange {s1 s2 s5 s2 s1} 0 [llength $holds]-1] {
+            set s0 [expr {max($s0, [gate $t [expr {$time - 300e-9}] [expr {$time + 20e-9}]])}]
+            set $gate [expr {max([set $gate], [gate $t [expr {$time - 250e-9}] [expr {$time + 2.5e-9}]])}]
+        }
+        foreach time $holds {
+            if {$t > $time + 60e-9 && $t < $time + 100e-9} {
+                set s1 3.3
+                set s2 3.3
+            }
+        }
+        puts $channel [format "%.4e %g %g %.7f %.7f %.2f 3.3 %.6f %.7f %.3f %g %g %g 0 0 %g" \
+            $t $busy $sample $out $adc $col $aout $x $option(vcm) $s0 $s1 $s2 $s5]
+    }
+    close $channel
+    return [measure::read_table $path]
+}
+
+proc analysed {args} {
+    lindex [line::analyse [line_table {*}$args] $::params $::modes] 0
+}
+
+# -----------------------------------------------------------------------------
+# Figures of one line
+# -----------------------------------------------------------------------------
+
 test line-known {expected result, error, time and headroom of a known line} -body {
-    set result [lindex [line::analyse [line_table]] 0]
+    set result [analysed]
     list [near [dict get $result expected] -0.185 1e-6] [near [dict get $result error] 1e-3 1e-6] \
-        [near [dict get $result time] 6e-6 2e-9] [dict get $result complete] \
+        [near [dict get $result time] 6.1e-6 2e-9] [dict get $result complete] \
         [near [dict get $result headroom] 0.9 1e-9] [near [dict get $result buffer_gain] 1.0 1e-6]
 } -result {1 1 1 1 1 1}
 
-test line-samples {the reset and signal samples are the held levels, in order} -body {
-    set result [lindex [line::analyse [line_table]] 0]
+test line-samples {the levels are read ahead of the planned holds, in order} -body {
+    set result [analysed]
     list [dict get $result reset] [dict get $result signal]
 } -result {{0.4 0.45} {0.62 0.6}}
 
+test line-time-strobe {the line time ends at the strobe, not where busy falls} -body {
+    set early [dict get [analysed busy_to 7.15e-6] time]
+    set late [dict get [analysed busy_to 7.4e-6] time]
+    list [near $early 6.1e-6 2e-9] [near $late 6.1e-6 2e-9]
+} -result {1 1}
+
+test line-headroom-swapped {the headroom is the least over the reset holds, in either order} -body {
+    list [near [dict get [analysed] headroom] 0.9 1e-9] [near [dict get [analysed col_low 1] headroom] 0.9 1e-9]
+} -result {1 1}
+
 test line-sign {an offset of the other sign gives the same error size} -body {
-    set result [lindex [line::analyse [line_table offset -1e-3]] 0]
-    near [dict get $result error] 1e-3 1e-6
+    near [dict get [analysed offset -1e-3] error] 1e-3 1e-6
 } -result 1
 
 test line-cms-error {a 3 mV CMS error leaves the line incomplete, with no time} -body {
-    set result [lindex [line::analyse [line_table offset 3e-3]] 0]
+    set result [analysed offset 3e-3]
     list [dict get $result complete] [near [dict get $result error] 3e-3 1e-6]
 } -result {0 1}
 
-test line-cms-error-report {an incomplete line prints why and no time} -body {
-    line::report [line::analyse [line_table offset 3e-3]]
-} -match glob -output "*line o2g16 not complete at the strobe: CMS error 3.000 mV*" 
-
 test line-adc-slow {an ADC load still moving at the strobe leaves the line incomplete} -body {
-    set result [lindex [line::analyse [line_table adc_tau 1e-6]] 0]
+    set result [analysed adc_tau 1e-6]
     list [dict get $result complete] [expr {abs([dict get $result adc_error]) > 0.2e-3}]
 } -result {0 1}
 
-test line-complete-report {a complete line prints its time in us} -body {
-    line::report [line::analyse [line_table]]
-} -match glob -output "*time_o2g16_us = 6.000*"
+# -----------------------------------------------------------------------------
+# Error paths
+# -----------------------------------------------------------------------------
 
-test line-missing-sample {a missing sampling instant fails} -body {
-    line::analyse [line_table holds 3]
-} -returnCodes error -match glob -result {o2g16: 3 sampling instants, not 4}
+test line-missing-sample {a missing hold fails} -body {
+    analysed holds 3
+} -returnCodes error -result {o2g16: 3 sampling instants, not 4}
+
+test line-extra-sample {an extra hold fails} -body {
+    analysed holds 5
+} -returnCodes error -result {o2g16: 5 sampling instants, not 4}
+
+test line-plan-outside {planned holds outside the line fail} -body {
+    line::analyse [line_table] [measure::deck_params ".param cycle = 20n\n.param zero2 = 3.02u"] $::modes
+} -returnCodes error -result {o2g16: the planned holds do not lie between the line's start and strobe}
+
+test line-plan-param {a deck without the line's first cycle fails} -body {
+    line::analyse [line_table] [measure::deck_params ".param cycle = 20n"] $::modes
+} -returnCodes error -result {the deck has no .param zero2}
+
+test line-no-strobe {a line start without a strobe fails} -body {
+    line::analyse [line_table strobe 9e-6] $::params $::modes
+} -returnCodes error -result {1 line starts and 0 strobes, not 1 of each}
+
+test line-strobe-first {a strobe before its line's start fails} -body {
+    line::analyse [line_table busy_from 7.15e-6 busy_to 7.3e-6] $::params $::modes
+} -returnCodes error -match glob -result {o2g16: strobe at * before the line starts at *}
+
+test line-modes {more lines asked for than the table holds fails} -body {
+    line::analyse [line_table] $::params {{o2g16 2 16 zero2} {o4g16 4 16 zero2}}
+} -returnCodes error -result {1 line starts and 1 strobes, not 2 of each}
+
+# -----------------------------------------------------------------------------
+# Report and power
+# -----------------------------------------------------------------------------
+
+test line-cms-error-report {an incomplete line prints why and no time} -body {
+    line::report [line::analyse [line_table offset 3e-3] $::params $::modes]
+} -match glob -output "*line o2g16 not complete at the strobe: CMS error 3.000 mV*"
+
+test line-complete-report {a complete line prints its time in us} -body {
+    line::report [line::analyse [line_table] $::params $::modes]
+} -match regexp -output {time_o2g16_us = 6\.10\d*\n}
+
+proc result {label headroom} {
+    dict create label $label error 0.5e-3 expected -0.2 adc_error 0.0 settled 5e-6 \
+        complete 1 time 6e-6 headroom $headroom buffer_gain 0.99
+}
+
+test report-headroom {the least headroom over the lines is printed, in either order} -body {
+    line::report [list [result a 0.7] [result b 1.2]]
+    line::report [list [result a 1.2] [result b 0.7]]
+} -match glob -output "*col_headroom_v = 0.7\n*col_headroom_v = 0.7\n"
+
+test power-read {the power line of the log is read} -body {
+    line::power "No. of Data Rows : 13393\npower_mw = 0.397064\nDone"
+} -result 0.397064
+
+test power-missing {a log with no power line fails} -body {
+    line::power "No. of Data Rows : 13393\npvdd = 1.2e-4"
+} -returnCodes error -result {the order-8 part printed no power}
+
+test power-garbled {a power that is no finite number fails} -body {
+    list [catch {line::power "power_mw = nan"}] [catch {line::power "power_mw = inf"}] \
+        [catch {line::power "power_mw = 0.39x"}]
+} -result {1 1 1}
 
 cleanupTests
