@@ -84,6 +84,66 @@ test noise-gain-bad {a gain of one or less fails} -body {
     noise::referred {*}[bands] 0.9 300
 } -returnCodes error -match glob -result {*not an amplifier's}
 
+# -----------------------------------------------------------------------------
+# 1/f density: every band must be weighted
+# -----------------------------------------------------------------------------
+
+# A 1/f output density of 10 uV/rtHz at 1 Hz, split 0.6 to 0.8 between the
+# pixel device and the amplifier device
+proc pink {name frequencies} {
+    set path [makeFile {} $name]
+    set channel [open $path w]
+    puts $channel "frequency onoise_spectrum onoise_n.xpixel.xm1.nsg13_hv_pmos onoise_n.xdut.xamp.xm3.nsg13_lv_pmos"
+    foreach f $frequencies {
+        set density [expr {10e-6 / sqrt($f)}]
+        puts $channel [format "%.9e %.9e %.9e %.9e" $f $density [expr {0.6 * $density}] [expr {0.8 * $density}]]
+    }
+    close $channel
+    return [measure::read_table $path]
+}
+
+# |H(f)|^2 of the CMS weighting in closed form: the difference of two means
+# of M samples at spacing s, their starts T = (M - 1) s + gap apart
+proc weight {f} {
+    set order $noise::order
+    set s $noise::spacing
+    set T [expr {($order - 1) * $s + $noise::gap}]
+    set pi [expr {acos(-1)}]
+    set below [expr {$order * sin($pi * $f * $s)}]
+    set mean [expr {abs($below) < 1e-12 ? 1.0 : sin($order * $pi * $f * $s) / $below}]
+    expr {4.0 * sin($pi * $f * $T) ** 2 * $mean ** 2}
+}
+
+# Known answer: the low and middle bands weighted point by point on a grid
+# ten times finer than the tables', the high band at the mean weight 2/M
+# over the exact integral of 1/f
+proc pink_expected {} {
+    set power 0.0
+    foreach {from to count} {1.0 10e3 2000 10e3 2e6 20000} {
+        set step [expr {($to - $from) / $count}]
+        for {set i 0} {$i < $count} {incr i} {
+            set f0 [expr {$from + $i * $step}]
+            set f1 [expr {$f0 + $step}]
+            set power [expr {$power + 0.5 * $step * (100e-12 / $f0 * [weight $f0] + 100e-12 / $f1 * [weight $f1])}]
+        }
+    }
+    set power [expr {$power + 2.0 / $noise::order * 100e-12 * log(2e9 / 2e6)}]
+    expr {1e6 * sqrt($power) / 64}
+}
+
+test noise-pink {a 1/f density is weighted in the low and middle bands too} -body {
+    set result [noise::referred [pink low.txt [grid 1 10e3 200]] [pink middle.txt [grid 10e3 2e6 1991]] \
+        [pink high.txt [grid 2e6 2e9 2000]] 64 300]
+    near [dict get $result transistor_uv] [pink_expected] 0.005
+} -result 1
+
+test noise-pink-unweighted {left unweighted, the low and middle bands would give 1.76 times more} -body {
+    set low [expr {100e-12 * log(2e6)}]
+    set high [expr {2.0 / $noise::order * 100e-12 * log(2e9 / 2e6)}]
+    set unweighted [expr {1e6 * sqrt($low + $high) / 64}]
+    format %.2f [expr {$unweighted / [pink_expected]}]
+} -result 1.76
+
 set cases [file join $here cases]
 
 test device-table {spaced part names are joined and part columns dropped} -body {
