@@ -37,7 +37,7 @@ CORNER ?= tt
 KIT    ?= ihp-sg13g2
 
 line:
-	tclsh tcl/main.tcl --corner $(CORNER) --kit $(KIT)
+	tclsh tcl/main.tcl --corner "$(CORNER)" --kit "$(KIT)"
 
 test: all
 	tclsh tests/run.tcl
