@@ -26,7 +26,12 @@ if {[file exists tests/misses]} {
 # Unit tests, one tclsh each
 # -----------------------------------------------------------------------------
 
-foreach file [lsort [glob -nocomplain tests/test_*.tcl]] {
+set files [lsort [glob -nocomplain tests/test_*.tcl]]
+if {[llength $files] == 0} {
+    puts "no unit test file tests/test_*.tcl, counted as one failure"
+    incr failed
+}
+foreach file $files {
     puts "=== $file"
     if {[catch {exec tclsh $file 2>@1} output options]} {
         set output [dict get $options -errorinfo]
@@ -34,6 +39,11 @@ foreach file [lsort [glob -nocomplain tests/test_*.tcl]] {
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total good skipped bad]} {
         puts "$file: no tcltest summary, counted as one failure"
+        incr failed
+        continue
+    }
+    if {$total == 0} {
+        puts "$file: no test ran, counted as one failure"
         incr failed
         continue
     }
@@ -55,10 +65,12 @@ foreach file [lsort [glob -nocomplain tests/test_*.tcl]] {
 # Sign-off, every configuration whole
 # -----------------------------------------------------------------------------
 
-foreach config [lsort [glob -nocomplain signoff/*.toml]] {
-    if {[string match *.limits.toml $config]} {
-        continue
-    }
+set configs [lsearch -all -inline -not -glob [lsort [glob -nocomplain signoff/*.toml]] *.limits.toml]
+if {[llength $configs] == 0} {
+    puts "no configuration signoff/*.toml, counted as one failure"
+    incr failed
+}
+foreach config $configs {
     puts "=== signoff run $config"
     # The line, cms and noise benches run two ngspice each, so half the cores
     # as jobs keep every run near its time on an idle machine.
