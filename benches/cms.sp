@@ -22,29 +22,30 @@ divshare cms bench: one order-8 line of the CMS path, signal levels from .param 
 .param signal = {zero + 754*cycle - 10n}
 .param slot   = {68*cycle}
 
-* Staircase levels in mV above the reset base and the signal base. The bench
-* command sets the signal base level and swing (1 for the staircase, 0 for
-* the flat dark case). A neighbouring slot held in place of any one slot, or a
-* sample, pair or half at twice its weight against its sharing partner, moves
-* the result by at least 4.5 mV, with the two means 193 mV apart.
+* Staircase levels in mV above the reset base and below the signal base. The
+* bench command sets the signal base level and swing (1 for the staircase, 0
+* for the flat dark case). The signal pattern mirrors the shape of the reset
+* one with other steps, so a slip common to both phases adds rather than
+* cancels. Every one-sample slip moves the result by at least 4.375 mV, with
+* the two means 194 mV apart.
 .param unit     = 1m
 .param base     = 0.4
-.param stair_r0 = {base + swing*2*unit}
-.param stair_r1 = {base + swing*42*unit}
-.param stair_r2 = {base + swing*4*unit}
-.param stair_r3 = {base + swing*96*unit}
-.param stair_r4 = {base + swing*6*unit}
-.param stair_r5 = {base + swing*66*unit}
+.param stair_r0 = {base + swing*5*unit}
+.param stair_r1 = {base + swing*48*unit}
+.param stair_r2 = {base + swing*6*unit}
+.param stair_r3 = {base + swing*92*unit}
+.param stair_r4 = {base + swing*18*unit}
+.param stair_r5 = {base + swing*58*unit}
 .param stair_r6 = {base + swing*0*unit}
-.param stair_r7 = {base + swing*36*unit}
-.param stair_s0 = {level + swing*70*unit}
-.param stair_s1 = {level + swing*106*unit}
-.param stair_s2 = {level + swing*30*unit}
-.param stair_s3 = {level + swing*110*unit}
-.param stair_s4 = {level + swing*66*unit}
-.param stair_s5 = {level + swing*104*unit}
-.param stair_s6 = {level + swing*0*unit}
-.param stair_s7 = {level + swing*108*unit}
+.param stair_r7 = {base + swing*35*unit}
+.param stair_s0 = {level - swing*4*unit}
+.param stair_s1 = {level - swing*54*unit}
+.param stair_s2 = {level - swing*14*unit}
+.param stair_s3 = {level - swing*82*unit}
+.param stair_s4 = {level - swing*0*unit}
+.param stair_s5 = {level - swing*75*unit}
+.param stair_s6 = {level - swing*1*unit}
+.param stair_s7 = {level - swing*36*unit}
 
 * -----------------------------------------------------------------------------
 * Supplies, 1 Ohm source resistance

@@ -10,7 +10,7 @@ source [file join $root tcl cms.tcl]
 # Both cases run the same deck from power-up: the staircase, and a flat
 # dark case with every sample at the reset base
 set cases {
-    stair {level 0.55 swing 1}
+    stair {level 0.66 swing 1}
     dark  {level 0.4  swing 0}
 }
 
