@@ -18,28 +18,28 @@ divshare line bench, order 8 at gain 64, from power-up
 .param signal = {zero + 757*cycle}
 
 * Staircase in mV at the amplifier output, about the levels it takes with no
-* staircase (0.44 V in reset, 0.618 V in signal at tt), so that every sample
+* staircase (0.44 V in reset, 0.621 V in signal at tt), so that every sample
 * lies from 0.40 to 0.66 V. unit is the staircase volts per mV there. The
 * steps are 1.1 times those of the cms bench, because the output has not
 * quite settled at the holds.
 .param unit = -1.17m
 .param itx  = 38p
-.param stair_r0 = {-32.8*unit}
-.param stair_r1 = {11.2*unit}
-.param stair_r2 = {-30.6*unit}
-.param stair_r3 = {70.6*unit}
-.param stair_r4 = {-28.4*unit}
-.param stair_r5 = {37.6*unit}
+.param stair_r0 = {-29.5*unit}
+.param stair_r1 = {17.8*unit}
+.param stair_r2 = {-28.4*unit}
+.param stair_r3 = {66.2*unit}
+.param stair_r4 = {-15.2*unit}
+.param stair_r5 = {28.8*unit}
 .param stair_r6 = {-35*unit}
-.param stair_r7 = {4.6*unit}
-.param stair_s0 = {-7*unit}
-.param stair_s1 = {32.6*unit}
-.param stair_s2 = {-51*unit}
-.param stair_s3 = {37*unit}
-.param stair_s4 = {-11.4*unit}
-.param stair_s5 = {30.4*unit}
-.param stair_s6 = {-84*unit}
-.param stair_s7 = {34.8*unit}
+.param stair_r7 = {3.5*unit}
+.param stair_s0 = {29.6*unit}
+.param stair_s1 = {-25.4*unit}
+.param stair_s2 = {18.6*unit}
+.param stair_s3 = {-56.2*unit}
+.param stair_s4 = {34*unit}
+.param stair_s5 = {-48.5*unit}
+.param stair_s6 = {32.9*unit}
+.param stair_s7 = {-5.6*unit}
 
 vstart start_source 0 pwl(0 0 {start} 0 {start+0.2n} {vdd} {start+20n} {vdd} {start+20.2n} 0)
 rstart start_source start 50

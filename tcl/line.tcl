@@ -16,8 +16,9 @@ namespace eval line {
     # buffer output after the strobe, once it has settled unloaded
     variable final_delay 0.9e-6
 
-    # Levels are read this long before a switch gate crosses half its
-    # swing: the falling gate injects into the node before the crossing.
+    # Levels are read this long before a planned hold, the clock edge on
+    # which a bus switch opens. Its gate crosses half its swing about 2.5 ns
+    # later and already injects into the node before that.
     variable lead 10e-9
 }
 
@@ -47,9 +48,6 @@ proc line::one {table label order start strobe level planned} {
     set holds [holds $table $level $start $strobe]
     if {[llength $holds] != 2 * $order} {
         error "$label: [llength $holds] sampling instants, not [expr {2 * $order}]"
-    }
-    if {[llength $planned] != 2 * $order} {
-        error "$label: [llength $planned] planned holds, not [expr {2 * $order}]"
     }
     if {[lindex $planned 0] <= $start || [lindex $planned end] >= $strobe} {
         error "$label: the planned holds do not lie between the line's start and strobe"

@@ -70,7 +70,7 @@ test cms-gap-overlap {a switch closing before another opens is a negative gap} -
 # -----------------------------------------------------------------------------
 
 # The cms deck's parameters as the bench composes its staircase case
-proc deck {{level 0.55} {swing 1}} {
+proc deck {{level 0.66} {swing 1}} {
     measure::deck_params "[bench::expand [file join $::here .. benches cms.sp]]\n.param level = $level\n.param swing = $swing"
 }
 
@@ -127,8 +127,8 @@ proc line_wave {params args} {
 
 test cms-deck-levels {the deck's sixteen levels, reset slots first} -body {
     set levels [cms::deck_levels [deck]]
-    list [llength $levels] [near [lindex $levels 0] 0.402 1e-12] [near [lindex $levels 7] 0.436 1e-12] \
-        [near [lindex $levels 8] 0.620 1e-12] [near [lindex $levels 15] 0.658 1e-12]
+    list [llength $levels] [near [lindex $levels 0] 0.405 1e-12] [near [lindex $levels 7] 0.435 1e-12] \
+        [near [lindex $levels 8] 0.656 1e-12] [near [lindex $levels 15] 0.624 1e-12]
 } -result {16 1 1 1 1}
 
 test cms-deck-dark {the dark case holds every slot at the reset base} -body {
@@ -147,15 +147,15 @@ test cms-planned {the plan holds the first slot 186 cycles after the edge that t
 test cms-line-known {the expected result is the deck's, the error the network's offset} -body {
     set params [deck]
     set line [cms::line [line_wave $params] p v(x) v(out) 1.65 0.6 [cms::deck_levels $params]]
-    list [near [dict get $line expected] -0.19275 1e-9] \
+    list [near [dict get $line expected] -0.194 1e-9] \
         [near [expr {[dict get $line result] - [dict get $line expected]}] 1e-3 1e-6]
 } -result {1 1}
 
-test cms-line-slot-twice {a network that holds slot 3 twice and never slot 2 is 11.5 mV off} -body {
+test cms-line-slot-twice {a network that holds slot 3 twice and never slot 2 is 10.75 mV off} -body {
     set params [deck]
     set held [lreplace [cms::deck_levels $params] 2 2 [lindex [cms::deck_levels $params] 3]]
     set line [cms::line [line_wave $params held $held offset 0] p v(x) v(out) 1.65 0.6 [cms::deck_levels $params]]
-    near [expr {[dict get $line result] - [dict get $line expected]}] 11.5e-3 1e-6
+    near [expr {[dict get $line result] - [dict get $line expected]}] 10.75e-3 1e-6
 } -result 1
 
 test cms-line-count {a missing hold fails} -body {
@@ -187,7 +187,7 @@ test cms-applied-wrong {an input that is not the deck's level at a planned hold 
     set params [deck]
     set applied [lreplace [cms::deck_levels $params] 5 5 0.47]
     cms::applied [line_wave $params applied $applied] v(in) [cms::planned $params] [cms::deck_levels $params]
-} -returnCodes error -match glob -result {v(in) reads 0.4700 V before the hold planned at *, but the deck applies 0.4660 V}
+} -returnCodes error -match glob -result {v(in) reads 0.4700 V before the hold planned at *, but the deck applies 0.4580 V}
 
 test cms-applied-count {unequal counts of holds and levels fail} -body {
     set params [deck]
@@ -198,65 +198,178 @@ test cms-applied-count {unequal counts of holds and levels fail} -body {
 # Staircase
 # -----------------------------------------------------------------------------
 
-# Smallest shift of one phase mean, over the one-sample slips: a neighbouring
-# slot held in place of a slot, and at each level of the binary sharing tree
-# one sample, pair or half at twice its weight against its partner
-proc slip {levels} {
-    set order [llength $levels]
-    set nominal [measure::mean $levels]
-    set smallest Inf
+# Sequencer plan of one phase: capacitor and shares of each sample
+set sharing {{1 {}} {2 1} {2 {}} {3 {2 1}} {2 {}} {3 2} {3 {}} {4 {3 2 1}}}
+
+# Mean that the binary sharing tree leaves on the first holder, every holder
+# starting at initial
+proc shared {levels plan initial} {
+    array set held [list 1 $initial 2 $initial 3 $initial 4 $initial]
+    foreach level $levels step [lrange $plan 0 [llength $levels]-1] {
+        lassign $step target shares
+        set held($target) $level
+        foreach n $shares {
+            set mean [expr {($held($n) + $held([expr {$n + 1}])) / 2.0}]
+            set held($n) $mean
+            set held([expr {$n + 1}]) $mean
+        }
+    }
+    return $held(1)
+}
+
+# Plans with one entry slipped: a sample sent to another holder, or one share
+# left out. Slips that leave a holder's earlier contents in the result are
+# dropped, because the staircase cannot decide them.
+proc table_slips {order} {
+    set plan [lrange $::sharing 0 $order-1]
+    set ramp {}
     for {set k 0} {$k < $order} {incr k} {
-        foreach neighbour [list [expr {$k - 1}] [expr {$k + 1}]] {
-            if {$neighbour >= 0 && $neighbour < $order} {
-                set slipped [lreplace $levels $k $k [lindex $levels $neighbour]]
-                set smallest [expr {min($smallest, abs([measure::mean $slipped] - $nominal))}]
+        lappend ramp [expr {0.1 * $k}]
+    }
+    set slips {}
+    for {set k 0} {$k < $order} {incr k} {
+        lassign [lindex $plan $k] target shares
+        set changed {}
+        foreach other {1 2 3 4} {
+            if {$other != $target} {
+                lappend changed [list $other $shares]
+            }
+        }
+        for {set j 0} {$j < [llength $shares]} {incr j} {
+            lappend changed [list $target [lreplace $shares $j $j]]
+        }
+        foreach step $changed {
+            set slipped [lreplace $plan $k $k $step]
+            if {abs([shared $ramp $slipped 0.3] - [shared $ramp $slipped 0.9]) < 1e-12} {
+                lappend slips $slipped
             }
         }
     }
+    return $slips
+}
+
+# Shifts of one phase mean: a neighbouring slot held in place of a slot, and
+# at each level of the tree one sample, pair or half at twice its weight
+# against its partner
+proc neighbour_shifts {levels} {
+    set order [llength $levels]
+    set shifts {}
+    for {set k 0} {$k < $order} {incr k} {
+        foreach neighbour [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$neighbour >= 0 && $neighbour < $order} {
+                lappend shifts [expr {([lindex $levels $neighbour] - [lindex $levels $k]) / $order}]
+            }
+        }
+    }
+    return $shifts
+}
+
+proc group_shifts {levels} {
+    set order [llength $levels]
+    set shifts {}
     for {set size 1} {$size < $order} {incr size $size} {
         for {set first 0} {$first < $order} {incr first [expr {2 * $size}]} {
-            set one [lrange $levels $first [expr {$first + $size - 1}]]
-            set other [lrange $levels [expr {$first + $size}] [expr {$first + 2 * $size - 1}]]
             set sum 0.0
-            foreach a $one b $other {
+            foreach a [lrange $levels $first [expr {$first + $size - 1}]] \
+                    b [lrange $levels [expr {$first + $size}] [expr {$first + 2 * $size - 1}]] {
                 set sum [expr {$sum + $a - $b}]
             }
-            set smallest [expr {min($smallest, abs($sum) / $order)}]
+            lappend shifts [expr {$sum / $order}]
         }
+    }
+    return $shifts
+}
+
+# Smallest shift of the CMS result over every one-sample slip: in the reset
+# phase alone, the signal phase alone, or the same slip in both, and every
+# slip of the sequencer's plan, which acts in both phases
+proc slip {levels order} {
+    set reset [lrange $levels 0 $order-1]
+    set signal [lrange $levels $order end]
+    set shifts {}
+    foreach family {neighbour_shifts group_shifts} {
+        set one [$family $reset]
+        set other [$family $signal]
+        lappend shifts {*}$one {*}$other
+        foreach a $one b $other {
+            lappend shifts [expr {$a - $b}]
+        }
+    }
+    set nominal [expr {[shared $reset $::sharing 0.0] - [shared $signal $::sharing 0.0]}]
+    foreach plan [table_slips $order] {
+        lappend shifts [expr {[shared $reset $plan 0.0] - [shared $signal $plan 0.0] - $nominal}]
+    }
+    set smallest Inf
+    foreach shift $shifts {
+        set smallest [expr {min($smallest, abs($shift))}]
     }
     return $smallest
 }
 
-proc slip_both {levels order} {
-    expr {min([slip [lrange $levels 0 $order-1]], [slip [lrange $levels $order end]])}
-}
-
-test slip-known {an even ramp of 8 mV steps moves by 1 mV when a neighbour is held} -body {
-    near [slip {0 8e-3 16e-3 24e-3 32e-3 40e-3 48e-3 56e-3}] 1e-3 1e-12
+test sharing-rtl {the test's sharing plan is the sequencer's} -body {
+    set channel [open [file join $::here .. rtl cms_sequencer.sv] r]
+    set rtl [read $channel]
+    close $channel
+    set plan {}
+    foreach line [split $rtl \n] {
+        if {[regexp {^\s*(3'd\d|default):.*target = 3'd(\d);} $line -> index target]} {
+            set shares {}
+            foreach {whole share} [regexp -all -inline {share\[\d\] = 3'd(\d)} $line] {
+                lappend shares $share
+            }
+            lappend plan [list $target $shares]
+        }
+    }
+    expr {$plan eq $::sharing}
 } -result 1
 
-test slip-half {two halves whose sums differ by 32 mV: the half-level slip, 4 mV, is the least} -body {
-    near [slip {0 0.1 0.2 0.3 0.008 0.108 0.208 0.308}] 4e-3 1e-12
+test sharing-mean {the plan averages every order with equal weights} -body {
+    list [shared {0.1 0.3} $::sharing 0.0] [shared {0.1 0.2 0.3 0.6} $::sharing 0.0] \
+        [shared {0.8 0 0 0 0 0 0 0.8} $::sharing 0.0]
+} -result {0.2 0.3 0.2}
+
+test sharing-slips {19 of the 31 one-entry slips of the order-8 plan depend on the staircase alone} -body {
+    llength [table_slips 8]
+} -result 19
+
+test slip-known {a reset ramp of 8 mV steps moves by 1 mV when a neighbour is held} -body {
+    set signal {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend signal [expr {0.66 - 0.04 * $k}]
+    }
+    near [slip [concat {0.40 0.408 0.416 0.424 0.432 0.440 0.448 0.456} $signal] 8] 1e-3 1e-12
 } -result 1
 
-test slip-old {the earlier staircase of 17 mV units moves by only 2.1 mV} -body {
+test slip-shifted {a signal pattern that is a shifted copy of the reset one cancels common slips} -body {
+    set reset {0.405 0.448 0.406 0.492 0.418 0.458 0.400 0.435}
+    near [slip [concat $reset [lmap level $reset {expr {$level + 0.2}}]] 8] 0 1e-12
+} -result 1
+
+test slip-target {the sample of slot 2 sent to the third holder moves the cms result by 4.44 mV} -body {
+    set levels [cms::deck_levels [deck]]
+    set plan [lreplace $::sharing 2 2 {3 {}}]
+    set nominal [expr {[shared [lrange $levels 0 7] $::sharing 0.0] - [shared [lrange $levels 8 end] $::sharing 0.0]}]
+    format %.4f [expr {1e3 * ([shared [lrange $levels 0 7] $plan 0.0] - [shared [lrange $levels 8 end] $plan 0.0] - $nominal)}]
+} -result 4.4375
+
+test slip-old {the earlier staircase of 17 mV units moved by only 2.1 mV} -body {
     set old {}
     foreach units {0 3 1 5 2 7 4 6 6 1 4 0 7 2 5 3} {
         lappend old [expr {0.4 + 17e-3 * $units}]
     }
-    near [slip_both $old 8] 2.125e-3 1e-9
-} -result 1
+    format %.4f [expr {1e3 * [slip $old 8]}]
+} -result 2.1250
 
 test staircase-cms {every one-sample slip moves the cms result by at least 4 mV} -body {
-    set shift [slip_both [cms::deck_levels [deck]] 8]
-    list [expr {$shift >= 4e-3}] [format %.1f [expr {1e3 * $shift}]]
-} -result {1 4.5}
+    set shift [slip [cms::deck_levels [deck]] 8]
+    list [expr {$shift >= 4e-3}] [format %.3f [expr {1e3 * $shift}]]
+} -result {1 4.375}
 
-test staircase-range {the staircase stays in 0.40 to 0.66 V with its means 193 mV apart} -body {
+test staircase-range {the staircase stays in 0.40 to 0.66 V with its means 194 mV apart} -body {
     set levels [lsort -real [cms::deck_levels [deck]]]
     list [expr {[lindex $levels 0] >= 0.4 - 1e-12}] [expr {[lindex $levels end] <= 0.66 + 1e-12}] \
         [format %.2f [expr {-1e3 * [measure::cms_expected [lrange [cms::deck_levels [deck]] 0 7] [lrange [cms::deck_levels [deck]] 8 end]]}]]
-} -result {1 1 192.75}
+} -result {1 1 194.00}
 
 test staircase-shape {unequal steps, and the signal pattern no shifted copy of the reset one} -body {
     set levels [cms::deck_levels [deck]]
@@ -289,13 +402,13 @@ proc line_pattern {name prefix order} {
 }
 
 test staircase-o8g64 {the order-8 line's staircase moves by at least 4 mV for any one-sample slip} -body {
-    format %.2f [expr {1e3 * [slip_both [line_pattern line_o8g64.sp stair 8] 8]}]
-} -result 4.95
+    format %.2f [expr {1e3 * [slip [line_pattern line_o8g64.sp stair 8] 8]}]
+} -result 4.81
 
 test staircase-g16 {the gain-16 lines' staircases move by at least 4 mV for any one-sample slip} -body {
-    list [format %.1f [expr {1e3 * [slip_both [line_pattern line_g16.sp stair1 2] 2]}]] \
-        [format %.1f [expr {1e3 * [slip_both [line_pattern line_g16.sp stair2 2] 2]}]] \
-        [format %.1f [expr {1e3 * [slip_both [line_pattern line_g16.sp stair4 4] 4]}]]
+    list [format %.1f [expr {1e3 * [slip [line_pattern line_g16.sp stair1 2] 2]}]] \
+        [format %.1f [expr {1e3 * [slip [line_pattern line_g16.sp stair2 2] 2]}]] \
+        [format %.1f [expr {1e3 * [slip [line_pattern line_g16.sp stair4 4] 4]}]]
 } -result {12.0 12.0 6.0}
 
 cleanupTests
