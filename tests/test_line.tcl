@@ -27,11 +27,12 @@ proc near {value expected tolerance} {
 # planned hold, so the expected result is -185 mV. The holder gates fall
 # 2.5 ns after the planned holds; shares follow with the track gate low.
 # holds 3 leaves the last hold out, holds 5 adds one in the second slot.
+# cms is the result that the network forms from what it held.
 # busy falls 100 ns after the strobe, and the column sits 0.9 V below VDDH at
 # the first reset hold and 1.1 V at the second (col_low swaps them).
 proc line_table {args} {
     array set option {offset 1e-3 adc_tau 50e-9 holds 4 vcm 0.70 col_low 0
-                      busy_from 1e-6 busy_to 7.2e-6 strobe 7.1e-6}
+                      busy_from 1e-6 busy_to 7.2e-6 strobe 7.1e-6 cms -0.185}
     array set option $args
     set planned [measure::hold_instants 1e-6 20e-9 16 2]
     set levels {0.40 0.45 0.62 0.60 0.58}
@@ -39,7 +40,7 @@ proc line_table {args} {
     set path [makeFile {} line_wave.txt]
     set channel [open $path w]
     puts $channel "time v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm) v(xdut.xcms.s0) v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)"
-    set result [expr {$option(vcm) - 0.185 + $option(offset)}]
+    set result [expr {$option(vcm) + $option(cms) + $option(offset)}]
     set subtract 6.04e-6
     set holds [lrange $planned 0 $option(holds)-1]
     if {$option(holds) > 4} {
@@ -110,6 +111,12 @@ test line-time-strobe {the line time ends at the strobe, not where busy falls} -
 test line-headroom-swapped {the headroom is the least over the reset holds, in either order} -body {
     list [near [dict get [analysed] headroom] 0.9 1e-9] [near [dict get [analysed col_low 1] headroom] 0.9 1e-9]
 } -result {1 1}
+
+test line-slot-twice {a network that holds the second reset slot twice and never the first is 25 mV off} -body {
+    set result [analysed offset 0 cms [expr {0.45 - 0.61}]]
+    list [near [dict get $result expected] -0.185 1e-6] [near [dict get $result error] 25e-3 1e-6] \
+        [dict get $result complete]
+} -result {1 1 0}
 
 test line-sign {an offset of the other sign gives the same error size} -body {
     near [dict get [analysed offset -1e-3] error] 1e-3 1e-6
