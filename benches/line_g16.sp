@@ -27,22 +27,24 @@ divshare line bench, two order-2 lines and an order-4 line at gain 16, from powe
 
 * Staircase in mV at the amplifier output, about the levels each line takes
 * with no staircase at tt (reset 0.415, 0.53 and 0.526 V, signal 0.614,
-* 0.716 and 0.708 V), so that every sample lies from 0.40 to 0.66 V. unit is
-* the staircase volts per mV there.
+* 0.716 and 0.708 V), so that every sample lies from 0.41 to 0.66 V at tt.
+* The first line's reset samples are not moved down, because at ss_cold they
+* sit near the amplifier's 0.30 V floor. unit is the staircase volts per mV
+* at the amplifier output.
 .param unit = -4.68m
 .param itx  = 155p
-.param stair1_r0 = {-10*unit}
-.param stair1_r1 = {20*unit}
+.param stair1_r0 = {0*unit}
+.param stair1_r1 = {30*unit}
 .param stair1_s0 = {41*unit}
 .param stair1_s1 = {17*unit}
-.param stair2_r0 = {-125*unit}
-.param stair2_r1 = {-95*unit}
+.param stair2_r0 = {-115*unit}
+.param stair2_r1 = {-85*unit}
 .param stair2_s0 = {-61*unit}
 .param stair2_s1 = {-85*unit}
-.param stair4_r0 = {-121*unit}
-.param stair4_r1 = {-61*unit}
-.param stair4_r2 = {-117*unit}
-.param stair4_r3 = {-93*unit}
+.param stair4_r0 = {-111*unit}
+.param stair4_r1 = {-51*unit}
+.param stair4_r2 = {-107*unit}
+.param stair4_r3 = {-83*unit}
 .param stair4_s0 = {-55*unit}
 .param stair4_s1 = {-109*unit}
 .param stair4_s2 = {-53*unit}

@@ -18,20 +18,21 @@ divshare line bench, order 8 at gain 64, from power-up
 .param signal = {zero + 757*cycle}
 
 * Staircase in mV at the amplifier output, about the levels it takes with no
-* staircase (0.44 V in reset, 0.621 V in signal at tt), so that every sample
-* lies from 0.40 to 0.66 V. unit is the staircase volts per mV there. The
-* steps are 1.1 times those of the cms bench, because the output has not
-* quite settled at the holds.
+* staircase (0.44 V in reset, 0.621 V in signal at tt). Every sample lies
+* from 0.41 to 0.66 V at tt; the lowest stays 10 mV above 0.40 V because the
+* reset samples sit about 90 mV lower at ss_cold. unit is the staircase volts
+* per mV at the amplifier output. The steps are 1.1 times those of the cms
+* bench, because the output has not quite settled at the holds.
 .param unit = -1.17m
 .param itx  = 38p
-.param stair_r0 = {-29.5*unit}
-.param stair_r1 = {17.8*unit}
-.param stair_r2 = {-28.4*unit}
-.param stair_r3 = {66.2*unit}
-.param stair_r4 = {-15.2*unit}
-.param stair_r5 = {28.8*unit}
-.param stair_r6 = {-35*unit}
-.param stair_r7 = {3.5*unit}
+.param stair_r0 = {-19.5*unit}
+.param stair_r1 = {27.8*unit}
+.param stair_r2 = {-18.4*unit}
+.param stair_r3 = {76.2*unit}
+.param stair_r4 = {-5.2*unit}
+.param stair_r5 = {38.8*unit}
+.param stair_r6 = {-25*unit}
+.param stair_r7 = {13.5*unit}
 .param stair_s0 = {29.6*unit}
 .param stair_s1 = {-25.4*unit}
 .param stair_s2 = {18.6*unit}
