@@ -170,4 +170,26 @@ test device-table-missing {a missing table fails} -body {
     noise::device_table [makeDirectory noise_none] noise_low
 } -returnCodes error -match glob -result {no table at *}
 
+test plan-known {spacing is the gain-64 slot, the gap slot plus transfer, in clock cycles} -body {
+    set plan [noise::plan [file join $cases plan_sequencer.sv] [file join $cases plan_clock.sp]]
+    list [near [dict get $plan spacing] 1.0e-6 1e-9] [near [dict get $plan gap] 2.75e-6 1e-9] \
+        [near [dict get $plan cycle] 25e-9 1e-9]
+} -result {1 1 1}
+
+test plan-project {the project's own plan gives 68-cycle slots and an 80-cycle transfer at 20 ns} -body {
+    list [near $noise::spacing 1.36e-6 1e-9] [near $noise::gap 2.96e-6 1e-9]
+} -result {1 1}
+
+test plan-no-slot {a slot length not set per gain fails} -body {
+    noise::plan [file join $cases plan_no_slot.sv] [file join $cases plan_clock.sp]
+} -returnCodes error -match glob -result {*sets no gain-64 slot_len}
+
+test plan-no-cycle {a deck without a clock cycle fails} -body {
+    noise::plan [file join $cases plan_sequencer.sv] [file join $cases plan_no_slot.sv]
+} -returnCodes error -match glob -result {*sets no clock cycle}
+
+test plan-missing {a missing file fails} -body {
+    noise::plan [file join $cases no_such.sv] [file join $cases plan_clock.sp]
+} -returnCodes error -match glob -result {no file at *}
+
 cleanupTests
