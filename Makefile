@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test line plots clean
+.PHONY: all netlists rtl test line plots crossings clean
 
 all: netlists rtl
 
@@ -41,6 +41,24 @@ line:
 
 test: all
 	tclsh tests/run.tcl
+
+# -----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI: each block's shortest bench at each
+# crossing corner of crossings/crossings.toml, one log a run
+# -----------------------------------------------------------------------------
+
+CROSS_BENCHES := gain settle stability linearity cms seq_smoke
+CROSS_CORNERS := ss_cold_apart ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)@$(c).log))
+
+crossings: all
+	@rm -f $(CROSS_LOGS)
+	@$(MAKE) -k -j 4 $(CROSS_LOGS); status=$$?; grep -h '^row ' $(CROSS_LOGS) | sort; exit $$status
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	  --samples 0 --out build/crossings/$* >$@ 2>&1 || { cat $@; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Sequencer for d_cosim
