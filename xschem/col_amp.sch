@@ -295,31 +295,6 @@ C {sg13g2_pr/cap_cmim.sym} 1460 4060 0 0 {name=CC[27:0] model=cap_cmim w=5.16u l
 C {lab_pin.sym} 1460 4030 0 1 {name=l177 lab=cc}
 C {lab_pin.sym} 1460 4090 0 1 {name=l178 lab=VSS}
 T {CC = 28 Cu: phase margin at unity feedback with the bus alone} 1520 4000 0 0 0.2 0.2 {}
-T {wire loads} 40 4320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 4400 0 0 {name=PX model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 4370 0 1 {name=l179 lab=X}
-C {lab_pin.sym} 200 4430 0 1 {name=l180 lab=VSS}
-T {summing-node wiring} 260 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 4400 0 0 {name=PXO model=cparasitic C=0.2f spiceprefix=X}
-C {lab_pin.sym} 620 4370 0 1 {name=l181 lab=X}
-C {lab_pin.sym} 620 4430 0 1 {name=l182 lab=OUT}
-T {summing node to OUT coupling, 0.5 % of Cu} 680 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 4400 0 0 {name=PO model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1040 4370 0 1 {name=l183 lab=OUT}
-C {lab_pin.sym} 1040 4430 0 1 {name=l184 lab=VSS}
-T {output wiring} 1100 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1460 4400 0 0 {name=PF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1460 4370 0 1 {name=l185 lab=F}
-C {lab_pin.sym} 1460 4430 0 1 {name=l186 lab=VSS}
-T {Cf bottom plate and wiring} 1520 4340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 4600 0 0 {name=PF3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 200 4570 0 1 {name=l187 lab=F3}
-C {lab_pin.sym} 200 4630 0 1 {name=l188 lab=VSS}
-T {bottom plates of the 3 Cu} 260 4540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 4600 0 0 {name=PIN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 620 4570 0 1 {name=l189 lab=IN}
-C {lab_pin.sym} 620 4630 0 1 {name=l190 lab=VSS}
-T {Cin bottom plates and wiring} 680 4540 0 0 0.2 0.2 {}
 T {held reference and autozero T-switch} 40 4800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 4880 0 0 {name=SH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 4880 0 0 {name=l191 lab=AZ}
@@ -343,7 +318,3 @@ C {sg13g2_pr/cap_cmim.sym} 1460 4880 0 0 {name=CH[67:0] model=cap_cmim w=5.16u l
 C {lab_pin.sym} 1460 4850 0 1 {name=l203 lab=vrh}
 C {lab_pin.sym} 1460 4910 0 1 {name=l204 lab=VSS}
 T {68 Cu, as on the summing node, so gate current droops both gates alike} 1520 4820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 5080 0 0 {name=PH model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 5050 0 1 {name=l205 lab=vrh}
-C {lab_pin.sym} 200 5110 0 1 {name=l206 lab=VSS}
-T {held-node wiring, as PX} 260 5020 0 0 0.2 0.2 {}
