@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test line plots clean
+.PHONY: all netlists rtl layout test line plots clean
 
 all: netlists rtl
 
@@ -28,6 +28,20 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
 	  || { echo "netlist of $* failed, see build/netlist/$*.log"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Layout of col_amp (Magic batch; the time-out stops a script that loops)
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/col_amp.gds
+
+build/layout/col_amp.gds: layout/col_amp.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/*.mag build/layout/*.gds
+	timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) layout/col_amp.tcl >build/layout/col_amp.log 2>&1 </dev/null
+	@test -s $@ || { echo "layout of col_amp failed, see build/layout/col_amp.log"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Main job and tests
