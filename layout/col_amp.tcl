@@ -356,9 +356,20 @@ foreach name $row {
 
     box [q $x0]um [q $baseline]um [q $x0]um [q $baseline]um
     set instance $name[incr drawn_count($name)]
-    magic::gencell sg13g2::sg13_lv_$kind $instance w $finger_w l $length nf $fingers guard 1 botc 0
+    # On a finger under 0.6 um the generator's gate contact comes too close
+    # to the drain and source strips (Metal1 and Metal2 space): move it out.
+    set options {guard 1 botc 0 set_y_to_guard 0.6}
+    if {$finger_w < 0.6} {
+        lappend options gate_to_polycont 0.34
+    }
+    # short fingers side by side: gate contacts joined on Metal1 (space)
+    if {$length < 0.3 && $fingers > 1} {
+        lappend options conn_gates 1
+    }
+    magic::gencell sg13g2::sg13_lv_$kind $instance w $finger_w l $length nf $fingers {*}$options
+    puts "placed $instance at [q $x0] um, [q $cell_w] um wide"
 
-    set bottom [expr {$baseline + 0.4}]
+    set bottom [expr {$baseline + 0.78}]
     set top [expr {$bottom + $finger_w}]
     set middle [expr {($bottom + $top) / 2.0}]
 
@@ -366,6 +377,14 @@ foreach name $row {
     set drain_bar  [expr {$bottom - 1.19}]
     set source_bar [expr {$bottom - 1.79}]
     set reach [expr {$bottom + min(0.3, $finger_w - 0.05)}]
+
+    # narrow fingers: the generator's Metal1 strips are under minimum area
+    if {$finger_w < 0.6} {
+        foreach x $strips {
+            rect metal1 [expr {$x - 0.1}] [expr {$bottom - 0.3}] [expr {$x + 0.1}] [expr {$bottom + $finger_w / 2.0}]
+        }
+    }
+
     foreach x $strips k [lsearch -all $strips *] {
         if {$k % 2 == 0} {
             rect metal2 [expr {$x - 0.1}] [expr {$drain_bar - 0.16}] [expr {$x + 0.1}] $reach
@@ -378,10 +397,10 @@ foreach name $row {
     set last_drain  [lindex $strips [expr {$fingers - $fingers % 2}]]
     set first_source [lindex $strips 1]
     set last_source [lindex $strips [expr {$fingers - 1 + $fingers % 2}]]
-    rect metal3 [expr {[lindex $strips 0] - 0.1}] [expr {$drain_bar - 0.11}] \
-        [expr {max($last_drain + 0.1, [lindex $strips 0] + 0.6)}] [expr {$drain_bar + 0.11}]
-    rect metal3 [expr {min($first_source - 0.6, $first_source - 0.1)}] [expr {$source_bar - 0.11}] \
-        [expr {$last_source + 0.1}] [expr {$source_bar + 0.11}]
+    rect metal3 [expr {[lindex $strips 0] - 0.25}] [expr {$drain_bar - 0.11}] \
+        [expr {max($last_drain + 0.25, [lindex $strips 0] + 0.6)}] [expr {$drain_bar + 0.11}]
+    rect metal3 [expr {min($first_source - 0.6, $first_source - 0.25)}] [expr {$source_bar - 0.11}] \
+        [expr {$last_source + 0.25}] [expr {$source_bar + 0.11}]
     square via3 [lindex $strips 0] $drain_bar 0.2
     square via3 $first_source $source_bar 0.2
     riser $drain [lindex $strips 0] $drain_bar
