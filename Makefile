@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout test line plots clean
+.PHONY: all netlists rtl layout layout-png test line plots clean
 
 all: netlists rtl
 
@@ -42,6 +42,10 @@ build/layout/col_amp.gds: layout/col_amp.tcl
 	@rm -f build/layout/*.mag build/layout/*.gds
 	timeout 300 magic -dnull -noconsole -rcfile $(MAGICRC) layout/col_amp.tcl >build/layout/col_amp.log 2>&1 </dev/null
 	@test -s $@ || { echo "layout of col_amp failed, see build/layout/col_amp.log"; exit 1; }
+
+# picture for the datasheet (KLayout's Python)
+layout-png: build/layout/col_amp.gds
+	$(PYTHON_EXE) layout/col_amp_png.py $< doc/col_amp_layout.png
 
 # -----------------------------------------------------------------------------
 # Main job and tests
