@@ -339,9 +339,9 @@ foreach name $row {
     set finger_pitch [expr {$length + 0.38}]
     set cell_w [expr {$fingers * $finger_pitch + 1.02}]
 
-    # strip 0 is a drain, and drains and sources alternate
     while 1 {
         set x0 $cursor
+        # finger strips, drains at the even ones
         set strips {}
         for {set k 0} {$k <= $fingers} {incr k} {
             lappend strips [expr {$x0 + 0.51 + $k * $finger_pitch}]
@@ -385,7 +385,8 @@ foreach name $row {
         }
     }
 
-    foreach x $strips k [lsearch -all $strips *] {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [lindex $strips $k]
         if {$k % 2 == 0} {
             rect metal2 [expr {$x - 0.1}] [expr {$drain_bar - 0.16}] [expr {$x + 0.1}] $reach
             square via2 $x $drain_bar 0.2
@@ -423,7 +424,6 @@ foreach name $row {
 
     set cursor [expr {$x0 + $cell_w + 2.4}]
 }
-set row_right $cursor
 
 # =============================================================================
 # Trunks
