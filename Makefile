@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl layout layout-png test line plots clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # -----------------------------------------------------------------------------
 # Netlists from the schematics
