@@ -23,17 +23,17 @@ set devices {
     QT    pmos  4     0.5   1   tbn   VBP   VDD   VDD
     Q1    pmos  8     1     2   dan   fl    tbn   VDD
     Q2    pmos  8     1     2   gbn   fr    tbn   VDD
-    QN1   nmos  2     4     1   dan   dan   VSS   VSS
-    QN2   nmos  2     4     1   gbn   dan   VSS   VSS
-    S1    nmos  4     0.5   1   VDD   pl    spl   VSS
-    S1T   nmos  0.8   1     1   spl   VBN   VSS   VSS
-    S2    nmos  4     0.5   1   VDD   pr    spr   VSS
-    S2T   nmos  0.8   1     1   spr   VBN   VSS   VSS
+    QN1   nmos  2     2     1     dan   dan   VSS   VSS
+    QN2   nmos  2     2     1     gbn   dan   VSS   VSS
+    S1    nmos  8     0.5   2     VDD   pl    spl   VSS
+    S1T   nmos  3.2   1     1     spl   VBN   VSS   VSS
+    S2    nmos  8     0.5   2     VDD   pr    spr   VSS
+    S2T   nmos  3.2   1     1     spr   VBN   VSS   VSS
     RT    nmos  4     1     1   tbp   VBN   VSS   VSS
-    R1    nmos  4     2     1   dbp   spl   tbp   VSS
-    R2    nmos  4     2     1   gbp   spr   tbp   VSS
-    RP1   pmos  8     4     2   dbp   dbp   VDD   VDD
-    RP2   pmos  8     4     2   gbp   dbp   VDD   VDD
+    R1    nmos  4     1     1     dbp   spl   tbp   VSS
+    R2    nmos  4     1     1     gbp   spr   tbp   VSS
+    RP1   pmos  2     1     1     dbp   dbp   VDD   VDD
+    RP2   pmos  2     1     1     gbp   dbp   VDD   VDD
     I1N   nmos  0.5   0.13  1   azb   AZ    VSS   VSS
     I1P   pmos  1     0.13  1   azb   AZ    VDD   VDD
     I2N   nmos  0.3   0.5   1   azd   azb   VSS   VSS
@@ -42,7 +42,7 @@ set devices {
     I3P   pmos  1     0.13  1   azdb  azd   VDD   VDD
     I4N   nmos  0.5   0.13  1   g64b  G64   VSS   VSS
     I4P   pmos  1     0.13  1   g64b  G64   VDD   VDD
-    SAZ   nmos  1.5   0.13  1   X     AZ    tz    VSS
+    SAZ   nmos  3     0.13  1     X     AZ    tz    VSS
     SR    nmos  0.5   0.13  1   F     azd   VOREF VSS
     SFN   nmos  6     0.13  1   F     azdb  OUT   VSS
     SFP   pmos  12    0.13  1   F     azd   OUT   VDD
@@ -51,8 +51,8 @@ set devices {
     SC    nmos  2     0.13  1   cc    AZ    OUT   VSS
     SCR   nmos  0.5   0.13  1   cc    azb   VSS   VSS
     S64   nmos  0.5   0.13  1   F3    G64   VSS   VSS
-    SH    nmos  1.5   0.13  1   VREF  AZ    vrh   VSS
-    SAZO  nmos  3     0.13  1   tz    AZ    OUT   VSS
+    SH    nmos  3     0.13  1     VREF  AZ    vrh   VSS
+    SAZO  nmos  6     0.13  1     tz    AZ    OUT   VSS
     SAZT  nmos  0.5   0.13  1   tz    azdb  VREF  VSS
 }
 
@@ -65,7 +65,8 @@ set row {
     SFN SFP S16N S16P S64 SR SC SCR I1N I1P I2N I2P I3N I3P I4N I4P
 }
 
-# Capacitors: unit side, delay capacitor side
+# Capacitors: unit side, delay capacitor side (the booster capacitors are
+# sized where they are drawn)
 set unit  5.16
 set delay 3.0
 
@@ -294,6 +295,18 @@ unit_cap $delay_x $delay_y $delay
 top_tap azd $delay_x [expr {$delay_y + $delay_half - 0.2}]
 set via_x [side_tab [expr {$delay_x + $delay_half}] 1 $delay_y]
 drop VSS $via_x $delay_y
+
+# booster compensation capacitors: name, top net, bottom net, side
+set booster_x [expr {$delay_x + $delay_half + 6.0}]
+foreach {top bottom side} {gbn VSS 6.0 gbp VDD 7.0} {
+    set half [expr {$side / 2.0}]
+    set booster_x [expr {$booster_x + $half}]
+    unit_cap $booster_x $delay_y $side
+    top_tap $top $booster_x [expr {$delay_y + $half - 0.2}]
+    set via_x [side_tab [expr {$booster_x + $half}] 1 $delay_y]
+    drop $bottom $via_x $delay_y
+    set booster_x [expr {$booster_x + $half + 6.0}]
+}
 
 # =============================================================================
 # Device row
