@@ -20,6 +20,9 @@ namespace eval line {
     # which a bus switch opens. Its gate crosses half its swing about 2.5 ns
     # later and already injects into the node before that.
     variable lead 10e-9
+
+    # amplifier output range at 1.08 V: a sample outside it is no reading
+    variable range {0.30 0.78}
 }
 
 # Sampling instants: a bus switch opening while the track switch is closed
@@ -59,6 +62,12 @@ proc line::one {table label order start strobe level planned} {
     }
     foreach time [lrange $planned $order end] {
         lappend signal [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
+    }
+    lassign $line::range low high
+    foreach value [concat $reset $signal] {
+        if {$value < $low || $value > $high} {
+            error "$label: the amplifier output reads [format %.3f $value] V at a planned hold, outside $low to $high V"
+        }
     }
     set expected [measure::cms_expected $reset $signal]
     set read [expr {$strobe - $lead}]

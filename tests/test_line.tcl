@@ -32,10 +32,11 @@ proc near {value expected tolerance} {
 # the first reset hold and 1.1 V at the second (col_low swaps them).
 proc line_table {args} {
     array set option {offset 1e-3 adc_tau 50e-9 holds 4 vcm 0.70 col_low 0
-                      busy_from 1e-6 busy_to 7.2e-6 strobe 7.1e-6 cms -0.185}
+                      busy_from 1e-6 busy_to 7.2e-6 strobe 7.1e-6 cms -0.185
+                      levels {0.40 0.45 0.62 0.60 0.58}}
     array set option $args
     set planned [measure::hold_instants 1e-6 20e-9 16 2]
-    set levels {0.40 0.45 0.62 0.60 0.58}
+    set levels $option(levels)
     set cols [expr {$option(col_low) ? {2.2 2.4} : {2.4 2.2}}]
     set path [makeFile {} line_wave.txt]
     set channel [open $path w]
@@ -135,6 +136,14 @@ test line-adc-slow {an ADC load still moving at the strobe leaves the line incom
 # -----------------------------------------------------------------------------
 # Error paths
 # -----------------------------------------------------------------------------
+
+test line-dead-amplifier {an amplifier output at its floor reads no line, though reset and signal agree} -body {
+    analysed levels {0.0002 0.0002 0.0002 0.0002 0.0002} cms 0.0 offset 0.0
+} -returnCodes error -match glob -result {o2g16: the amplifier output reads 0.000 V at a planned hold, outside 0.30 to 0.78 V}
+
+test line-railed-amplifier {an amplifier output stuck high fails as well} -body {
+    analysed levels {0.40 0.45 0.62 0.95 0.58}
+} -returnCodes error -match glob -result {*reads 0.950 V at a planned hold*}
 
 test line-missing-sample {a missing hold fails} -body {
     analysed holds 3
