@@ -26,10 +26,10 @@ set devices {
     QN1   nmos  2     2     1     dan   dan   VSS   VSS
     QN2   nmos  2     2     1     gbn   dan   VSS   VSS
     S1    nmos  8     0.5   2     VDD   pl    spl   VSS
-    S1T   nmos  3.2   1     1     spl   VBN   VSS   VSS
+    S1T   nmos  3.2   1     1         spl   VBN   VSS   VSS
     S2    nmos  8     0.5   2     VDD   pr    spr   VSS
-    S2T   nmos  3.2   1     1     spr   VBN   VSS   VSS
-    RT    nmos  4     1     1   tbp   VBN   VSS   VSS
+    S2T   nmos  3.2   1     1         spr   VBN   VSS   VSS
+    RT    nmos  4     1     1       tbp   VBN   VSS   VSS
     R1    nmos  4     1     1     dbp   spl   tbp   VSS
     R2    nmos  4     1     1     gbp   spr   tbp   VSS
     RP1   pmos  2     1     1     dbp   dbp   VDD   VDD
@@ -284,7 +284,7 @@ proc plain_array {net left columns rows} {
     return [expr {$last + $m5_half}]
 }
 
-set cc_right [plain_array cc [expr {$main_right + 4.0}] 7 4]
+set cc_right [plain_array cc [expr {$main_right + 4.0}] 8 4]
 set ch_right [plain_array vrh [expr {$cc_right + 4.0}] 17 4]
 
 # delay capacitor of the autozero phase

@@ -83,7 +83,8 @@ proc stability::find_driven {cards gate {drain ""}} {
     foreach card $cards {
         set device [mos $card]
         if {$device ne "" && [string equal -nocase [dict get $device gate] $gate]
-                && ($drain eq "" || [string equal -nocase [dict get $device drain] $drain])} {
+                && ($drain eq "" || [string equal -nocase [dict get $device drain] $drain]
+                    || [string equal -nocase [dict get $device source] $drain])} {
             lappend found $index
         }
         incr index
@@ -92,14 +93,35 @@ proc stability::find_driven {cards gate {drain ""}} {
     if {[llength $found] == 0} {
         error "no MOS with its $what"
     }
-    if {[llength $found] > 1} {
-        set names {}
-        foreach index $found {
-            lappend names [dict get [mos [lindex $cards $index]] name]
+
+    # An extracted device comes as one card a finger, its drain and source
+    # in either order. Several cards are one device only if they agree.
+    set first [mos [lindex $cards [lindex $found 0]]]
+    set names {}
+    set alike 1
+    foreach index $found {
+        set device [mos [lindex $cards $index]]
+        lappend names [dict get $device name]
+        if {[string tolower [dict get $device model]] ne [string tolower [dict get $first model]]
+                || [string tolower [dict get $device bulk]] ne [string tolower [dict get $first bulk]]
+                || [lsort [string tolower [list [dict get $device drain] [dict get $device source]]]]
+                   ne [lsort [string tolower [list [dict get $first drain] [dict get $first source]]]]
+                || [length [lindex $cards $index]] ne [length [lindex $cards [lindex $found 0]]]} {
+            set alike 0
         }
-        error "[llength $found] MOS with their $what: [join $names {, }]"
     }
-    return [lindex $found 0]
+    if {!$alike} {
+        error "[llength $found] MOS with their $what are not fingers of one device: [join $names {, }]"
+    }
+    return $found
+}
+
+# Gate length of a MOS card, as written
+proc stability::length {card} {
+    if {![regexp -nocase {\yl=(\S+)} $card -> value]} {
+        error "no gate length in '$card'"
+    }
+    return [string tolower $value]
 }
 
 # Every net named on the cards of a subcircuit, lower case
@@ -141,18 +163,21 @@ proc stability::cut_copy {text cell copy gate {drain ""}} {
             error "$cell already has a net $name"
         }
     }
-    set index [find_driven $body $gate $drain]
-    set device [mos [lindex $body $index]]
-    set words [regexp -all -inline {\S+} [lindex $body $index]]
-
-    set cut [lreplace $words 2 2 loop_cut]
-    set replica [lreplace $words 0 4 [dict get $device name]_replica loop_drain $gate loop_source loop_bulk]
+    set indices [find_driven $body $gate $drain]
+    set device [mos [lindex $body [lindex $indices 0]]]
 
     set header [regexp -all -inline {\S+} [lindex $body 0]]
     set lines [list [join [concat .subckt $copy [lrange $header 2 end] loop_inject loop_cut loop_probe]]]
     for {set position 1} {$position < [llength $body] - 1} {incr position} {
-        if {$position == $index} {
-            lappend lines [join $cut] [join $replica]
+        if {$position in $indices} {
+            set words [regexp -all -inline {\S+} [lindex $body $position]]
+            set finger [mos [lindex $body $position]]
+            set ends {loop_drain loop_source}
+            if {![string equal -nocase [dict get $finger drain] [dict get $device drain]]} {
+                set ends {loop_source loop_drain}
+            }
+            lappend lines [join [lreplace $words 2 2 loop_cut]] \
+                [join [lreplace $words 0 4 [dict get $finger name]_replica [lindex $ends 0] $gate [lindex $ends 1] loop_bulk]]
         } else {
             lappend lines [lindex $body $position]
         }

@@ -157,10 +157,25 @@ test find-by-gate-and-drain {a drain net picks one of several gates} -body {
         [dict get [stability::mos [lindex $body [stability::find_driven $body BIAS tail]]] name]
 } -result {XM6 XM7}
 
-test find-several {several devices on one gate net fail} -body {
+test find-several {several devices on one gate net that are no fingers of one device fail} -body {
     set body [stability::subckt [stability::cards $cells] amp]
     stability::find_driven $body bias
-} -returnCodes error -result {2 MOS with their gate on bias: XM6, XM7}
+} -returnCodes error -result {2 MOS with their gate on bias are not fingers of one device: XM6, XM7}
+
+test find-fingers {extracted fingers of one device, drain and source in either order, are all found} -body {
+    set body [stability::subckt [stability::cards ".subckt amp OUT g2 VSS\nX1 OUT g2 VSS VSS sg13_lv_nmos w=4u l=0.5u\nX2 VSS g2 OUT VSS sg13_lv_nmos w=4u l=0.5u\n.ends"] amp]
+    stability::find_driven $body g2
+} -result {1 2}
+
+test find-fingers-unlike {cards on one gate net with other lengths are no fingers of one device} -body {
+    set body [stability::subckt [stability::cards ".subckt amp OUT g2 VSS\nX1 OUT g2 VSS VSS sg13_lv_nmos w=4u l=0.5u\nX2 VSS g2 OUT VSS sg13_lv_nmos w=4u l=1u\n.ends"] amp]
+    stability::find_driven $body g2
+} -returnCodes error -result {2 MOS with their gate on g2 are not fingers of one device: X1, X2}
+
+test cut-copy-fingers {every finger is cut, each replica keeps its own drain and source order} -body {
+    set copy [stability::cards [stability::cut_copy ".subckt amp OUT g2 VSS\nX1 OUT g2 VSS VSS sg13_lv_nmos w=4u l=0.5u\nX2 VSS g2 OUT VSS sg13_lv_nmos w=4u l=0.5u\n.ends" amp amp_cut g2]]
+    lrange $copy 1 4
+} -result {{X1 OUT loop_cut VSS VSS sg13_lv_nmos w=4u l=0.5u} {X1_replica loop_drain g2 loop_source loop_bulk sg13_lv_nmos w=4u l=0.5u} {X2 VSS loop_cut OUT VSS sg13_lv_nmos w=4u l=0.5u} {X2_replica loop_source g2 loop_drain loop_bulk sg13_lv_nmos w=4u l=0.5u}}
 
 test find-none {no device on the gate net fails} -body {
     set body [stability::subckt [stability::cards $cells] amp]

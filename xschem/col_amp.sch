@@ -291,10 +291,10 @@ C {sg13g2_pr/cap_cmim.sym} 1040 4060 0 0 {name=CF3[2:0] model=cap_cmim w=5.16u l
 C {lab_pin.sym} 1040 4030 0 1 {name=l175 lab=X}
 C {lab_pin.sym} 1040 4090 0 1 {name=l176 lab=F3}
 T {three more units at gain 16} 1100 4000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 4060 0 0 {name=CC[27:0] model=cap_cmim w=5.16u l=5.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 4060 0 0 {name=CC[31:0] model=cap_cmim w=5.16u l=5.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 4030 0 1 {name=l177 lab=cc}
 C {lab_pin.sym} 1460 4090 0 1 {name=l178 lab=VSS}
-T {CC = 28 Cu: phase margin at unity feedback with the bus alone} 1520 4000 0 0 0.2 0.2 {}
+T {CC = 32 Cu: phase margin at unity feedback with the bus alone, and the boosters faster than that loop} 1520 4000 0 0 0.2 0.2 {}
 T {held reference and autozero T-switch} 40 4800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 4880 0 0 {name=SH l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 4880 0 0 {name=l191 lab=AZ}
