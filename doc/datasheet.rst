@@ -90,7 +90,7 @@ The levels below are design values at 1.08 V and 3.0 V, the worst supplies.
    * - Node
      - Level
    * - sense-node reset (bench)
-     - 0.95 V
+     - 0.90 V
    * - VREF, summing node
      - 0.35 V
    * - VOREF, amplifier output reset

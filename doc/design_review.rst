@@ -47,7 +47,7 @@ section 3, at tt and at the worst corner of that run.
    * - R5
      - A sense-node reset at 1.3 V leaves the column source 0.44 V of the 0.6 V it needs.
      - medium
-     - sense-node reset at 0.95 V, COL at or below 2.4 V
+     - sense-node reset at 0.90 V, COL at or below 2.4 V
      - line bench, col_headroom_v: 1.09 V at tt, least 0.68 V at ss_cold
    * - R6
      - In the amplify phase the summing node has no DC path, so .noise finds the amplifier
