@@ -14,6 +14,7 @@ set parts {
     line_g16   {{first_o2g16 2 16 zero1} {o2g16 2 16 zero2} {o4g16 4 16 zero4}}
 }
 
+set line::vdd $env(SIGNOFF_VDD)
 set folder $env(SIGNOFF_DIR)
 set decks {}
 foreach {part modes} $parts {

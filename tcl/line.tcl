@@ -21,8 +21,12 @@ namespace eval line {
     # later and already injects into the node before that.
     variable lead 10e-9
 
-    # amplifier output range at 1.08 V: a sample outside it is no reading
-    variable range {0.30 0.78}
+    # Amplifier output range: its floor, and its ceiling below the core
+    # supply. A sample outside it is no reading. The bench sets vdd to the
+    # corner's; 1.08 V is the least.
+    variable floor   0.30
+    variable ceiling 0.30
+    variable vdd     1.08
 }
 
 # Sampling instants: a bus switch opening while the track switch is closed
@@ -63,10 +67,11 @@ proc line::one {table label order start strobe level planned} {
     foreach time [lrange $planned $order end] {
         lappend signal [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
     }
-    lassign $line::range low high
+    set low $line::floor
+    set high [expr {$line::vdd - $line::ceiling}]
     foreach value [concat $reset $signal] {
         if {$value < $low || $value > $high} {
-            error "$label: the amplifier output reads [format %.3f $value] V at a planned hold, outside $low to $high V"
+            error "$label: the amplifier output reads [format %.3f $value] V at a planned hold, outside [format %.2f $low] to [format %.2f $high] V"
         }
     }
     set expected [measure::cms_expected $reset $signal]

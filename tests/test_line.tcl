@@ -143,7 +143,14 @@ test line-dead-amplifier {an amplifier output at its floor reads no line, though
 
 test line-railed-amplifier {an amplifier output stuck high fails as well} -body {
     analysed levels {0.40 0.45 0.62 0.95 0.58}
-} -returnCodes error -match glob -result {*reads 0.950 V at a planned hold*}
+} -returnCodes error -match glob -result {*reads 0.950 V at a planned hold, outside 0.30 to 0.78 V}
+
+test line-range-supply {the ceiling follows the core supply: 0.95 V reads at 1.32 V} -body {
+    set line::vdd 1.32
+    set result [analysed levels {0.40 0.45 0.62 0.95 0.58}]
+    set line::vdd 1.08
+    dict exists $result expected
+} -result 1
 
 test line-missing-sample {a missing hold fails} -body {
     analysed holds 3
