@@ -7,7 +7,7 @@ PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer
+CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer out_clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl test line plots clean
