@@ -63,7 +63,7 @@ rgain high_source g64 50
 rtransparent transparent 0 50
 
 xsequencer clk rst_n start ord1 ord0 g64 pix_rst pix_tx az cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8
-+ sample busy transparent vdd 0 sequencer
++ sample busy transparent vdd 0 clamp sequencer
 
 * -----------------------------------------------------------------------------
 * Amplifier outputs: 1 kOhm, 2 ns edges, one level per sample slot

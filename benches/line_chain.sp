@@ -38,7 +38,7 @@ rrst  rst_source rst_n 50
 rtransparent transparent 0 50
 
 xsequencer clk rst_n start ord1 ord0 g64 pix_rst pix_tx az cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8
-+ sample busy transparent vdd 0 sequencer
++ sample busy transparent vdd 0 clamp sequencer
 
 * -----------------------------------------------------------------------------
 * Sense node: 1.5 fF floating diffusion, reset switch, transfer charge, staircase
@@ -66,7 +66,7 @@ xcst stair fd cparasitic c=0.1f
 vsel sel 0 0
 xpixel fd col sel vddh 0 pixel_sf
 xline  col 0 cparasitic c=2p
-xdut col out iref vdd vddh 0 g64 az cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8 divshare
+xdut col out iref vdd vddh 0 g64 az cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8 clamp divshare
 
 * ADC sampling load behind a transmission gate that tracks while sample is high
 xlsadc  sample adc_on vdd vddh 0 level_shifter

@@ -68,7 +68,7 @@ rfd fd_source fd 1k
 vsel sel 0 0
 xpixel fd col sel vddh 0 pixel_sf
 xline  col 0 cparasitic c=2p
-xdut col out iref vdd vddh 0 g64 az cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8 divshare
+xdut col out iref vdd vddh 0 g64 az cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8 0 divshare
 xcadc out 0 cap_cmim w=25.8u l=25.8u
 
 .control

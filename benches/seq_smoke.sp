@@ -49,7 +49,7 @@ rtrans trans_s transparent 1k
 * -----------------------------------------------------------------------------
 
 xseq clk rst_n start ord1 ord0 gain64 pix_rst pix_tx az
-+ cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8 sample busy transparent vdd 0 sequencer
++ cms0 cms1 cms2 cms3 cms4 cms5 cms6 cms7 cms8 sample busy transparent vdd 0 clamp sequencer
 
 xls0 cms0 gate0 vdd vddh 0 level_shifter
 xls1 cms1 gate1 vdd vddh 0 level_shifter

@@ -16,7 +16,8 @@ module cms_sequencer (
   output logic       az,
   output logic [8:0] cms,
   output logic       sample,
-  output logic       busy
+  output logic       busy,
+  output logic       clamp
 );
 
   // ---------------------------------------------------------------------------
@@ -189,6 +190,7 @@ module cms_sequencer (
       cms           <= 9'b0_1000_0000;
       sample        <= 1'b0;
       busy          <= 1'b0;
+      clamp         <= 1'b0;
     end else begin
       phase         <= phase_next;
       tick          <= tick_next;
@@ -203,6 +205,12 @@ module cms_sequencer (
       az      <= phase_next == SETUP && tick_next < az_len;
       pix_tx  <= phase_next == TRANSFER && tick_next < TX_LEN;
       sample  <= phase_next == BUFFER;
+
+      // The output clamp holds through the reset samples. It lets go one
+      // cycle after the track switch opens on the last one and one cycle
+      // before that slot's first share, well ahead of the transfer.
+      clamp   <= phase_next == RESET
+              && !(index_next == last_index && tick_next >= track_end + 8'd2);
 
       cms[0]   <= track_next || (phase_next == IDLE && transparent_q);
       cms[5:1] <= bus_next;

@@ -8,7 +8,7 @@
 // down, so the SPICE instance lists the pins in the order of the bits below.
 module cms_sequencer_cosim (
   input  wire [6:0]  controls,   // clk rst_n start order[1] order[0] gain64 transparent
-  output wire [13:0] drives      // pix_rst pix_tx az cms[8:0] sample busy
+  output wire [14:0] drives      // pix_rst pix_tx az cms[8:0] sample busy clamp
 );
 
   cms_sequencer sequencer (
@@ -18,12 +18,13 @@ module cms_sequencer_cosim (
     .order       (controls[3:2]),
     .gain64      (controls[1]),
     .transparent (controls[0]),
-    .pix_rst     (drives[13]),
-    .pix_tx      (drives[12]),
-    .az          (drives[11]),
-    .cms         (drives[10:2]),
-    .sample      (drives[1]),
-    .busy        (drives[0])
+    .pix_rst     (drives[14]),
+    .pix_tx      (drives[13]),
+    .az          (drives[12]),
+    .cms         (drives[11:3]),
+    .sample      (drives[2]),
+    .busy        (drives[1]),
+    .clamp       (drives[0])
   );
 
 endmodule

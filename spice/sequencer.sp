@@ -4,7 +4,7 @@
 
 .subckt sequencer CLK RST_N START ORD1 ORD0 GAIN64
 + PIX_RST PIX_TX AZ CMS0 CMS1 CMS2 CMS3 CMS4 CMS5 CMS6 CMS7 CMS8 SAMPLE BUSY
-+ TRANSPARENT VDD VSS
++ TRANSPARENT VDD VSS CLAMP
 
 * -----------------------------------------------------------------------------
 * Logic in Icarus
@@ -17,13 +17,14 @@ ain [CLK RST_N START ORD1 ORD0 GAIN64 TRANSPARENT]
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 alogic [clk_d rst_d start_d ord1_d ord0_d gain_d transp_d]
-+ [pix_rst_d pix_tx_d az_d cms8_d cms7_d cms6_d cms5_d cms4_d cms3_d cms2_d cms1_d cms0_d sample_d busy_d]
-+ sequencer_logic
++ [pix_rst_d pix_tx_d az_d cms8_d cms7_d cms6_d cms5_d cms4_d cms3_d cms2_d cms1_d cms0_d sample_d busy_d
++ clamp_d] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cms_sequencer.vvp"] delay=1p
 
-aout [pix_rst_d pix_tx_d az_d cms8_d cms7_d cms6_d cms5_d cms4_d cms3_d cms2_d cms1_d cms0_d sample_d busy_d]
-+ [pix_rst_a pix_tx_a az_a cms8_a cms7_a cms6_a cms5_a cms4_a cms3_a cms2_a cms1_a cms0_a sample_a busy_a]
-+ sequencer_out
+aout [pix_rst_d pix_tx_d az_d cms8_d cms7_d cms6_d cms5_d cms4_d cms3_d cms2_d cms1_d cms0_d sample_d busy_d
++ clamp_d]
++ [pix_rst_a pix_tx_a az_a cms8_a cms7_a cms6_a cms5_a cms4_a cms3_a cms2_a cms1_a cms0_a sample_a busy_a
++ clamp_a] sequencer_out
 .model sequencer_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * -----------------------------------------------------------------------------
@@ -44,5 +45,6 @@ xout_cms7    CMS7    cms7_a    VDD VSS sg13g2_buf_2
 xout_cms8    CMS8    cms8_a    VDD VSS sg13g2_buf_2
 xout_sample  SAMPLE  sample_a  VDD VSS sg13g2_buf_2
 xout_busy    BUSY    busy_a    VDD VSS sg13g2_buf_2
+xout_clamp   CLAMP   clamp_a   VDD VSS sg13g2_buf_2
 
 .ends sequencer
