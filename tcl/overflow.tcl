@@ -1,0 +1,99 @@
+# =============================================================================
+# overflow.tcl: overflow-case figures from the line bench waveforms
+# =============================================================================
+
+namespace eval overflow {
+    # Levels are read this long before a switch gate crosses half its swing,
+    # as in the line figures.
+    variable lead 10e-9
+
+    variable gates {v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)}
+}
+
+# Sampling instants: a bus switch opening while the track switch is closed
+proc overflow::holds {table level from to} {
+    variable gates
+    set found {}
+    foreach gate $gates {
+        foreach time [measure::edges $table $gate $level fall $from $to] {
+            if {[measure::at $table v(xdut.xcms.s0) $time] > $level} {
+                lappend found $time
+            }
+        }
+    }
+    return [lsort -real $found]
+}
+
+# Held levels, CMS result and expected result of one line
+proc overflow::one {table label kind order start strobe level} {
+    variable lead
+
+    set holds [holds $table $level $start $strobe]
+    if {[llength $holds] != 2 * $order} {
+        error "$label: [llength $holds] sampling instants, not [expr {2 * $order}]"
+    }
+    set reset {}
+    set signal {}
+    foreach time [lrange $holds 0 $order-1] {
+        lappend reset [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
+    }
+    foreach time [lrange $holds $order end] {
+        lappend signal [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
+    }
+    set read [expr {$strobe - $lead}]
+    set result [expr {[measure::at $table v(xdut.x) $read] - [measure::at $table v(xdut.vcm) $read]}]
+    set expected [measure::cms_expected $reset $signal]
+    set highest -Inf
+    foreach value $reset {
+        set highest [expr {max($highest, $value)}]
+    }
+    return [dict create label $label kind $kind result $result expected $expected \
+        error [expr {abs($result - $expected)}] reset $reset signal $signal highest_reset $highest]
+}
+
+# Every line of a part, in the order the deck runs them: label, kind (first,
+# normal or overflow) and CMS order
+proc overflow::analyse {table modes} {
+    if {[llength $modes] == 0} {
+        error "no lines named"
+    }
+    set level [expr {0.5 * [measure::at $table v(vddh) [lindex [dict get $table [dict get $table _scale]] end]]}]
+    set starts [measure::edges $table v(busy) 0.5 rise]
+    set ends [measure::edges $table v(sample) 0.5 fall]
+    if {[llength $starts] != [llength $modes] || [llength $ends] != [llength $modes]} {
+        error "[llength $starts] line starts and [llength $ends] strobes, not [llength $modes] of each"
+    }
+    set results {}
+    foreach mode $modes start $starts strobe $ends {
+        lassign $mode label kind order
+        if {$kind ni {first normal overflow}} {
+            error "$label: line kind '$kind' is not first, normal or overflow"
+        }
+        if {$strobe <= $start} {
+            error "$label: strobe at $strobe before the line starts at $start"
+        }
+        lappend results [one $table $label $kind $order $start $strobe $level]
+    }
+    return $results
+}
+
+# An overflowing pixel must read white: the figure is the signal mean above
+# the reset mean at the network output, which is near 0 for a black reading
+# and negative for a reading of the wrong sign.
+proc overflow::report {results} {
+    foreach result $results {
+        set label [dict get $result label]
+        switch -- [dict get $result kind] {
+            overflow {
+                set white [expr {-1e3 * [dict get $result result]}]
+                measure::figure overflow_mv $white
+                measure::figure overflow_${label}_mv $white
+                measure::figure overflow_reset_${label}_v [dict get $result highest_reset]
+            }
+            default {
+                measure::figure error_${label}_mv [expr {1e3 * [dict get $result error]}]
+                measure::figure expected_${label}_mv [expr {1e3 * [dict get $result expected]}]
+            }
+        }
+    }
+}
