@@ -15,7 +15,7 @@ xsource VDDH COL VBPC_COL VBP_COL col_source
 xamp VDD VSS COL AOUT VREF VOREF VBP VBPC VBNC VBN AZ G64 col_amp
 
 * overflow clamp, on during the reset samples
-xclamp AOUT VCM VBN VBP VBPC CLAMP VDD VSS out_clamp
+xclamp AOUT VCM VBN CLAMP VDD VSS out_clamp
 
 * averaging and subtraction; the plate shield follows the buffer output
 xcms AOUT X VCM VDD VDDH VSS OUT CMS0 CMS1 CMS2 CMS3 CMS4 CMS5 CMS6 CMS7 CMS8 cms_path

@@ -13,9 +13,7 @@ L 4 -80 -90 -80 90 {}
 L 4 80 -90 80 90 {}
 B 5 97.5 -52.5 102.5 -47.5 {name=OUT dir=inout}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=VCM dir=in}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=VBN dir=in}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=VBP dir=in}
-B 5 -102.5 7.5 -97.5 12.5 {name=VBPC dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=VBN dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=CLAMP dir=in}
 B 5 97.5 -72.5 102.5 -67.5 {name=VDD dir=inout}
 B 5 97.5 67.5 102.5 72.5 {name=VSS dir=inout}
@@ -23,12 +21,8 @@ L 4 80 -50 100 -50 {}
 T {OUT} 75 -57 0 1 0.2 0.2 {}
 L 4 -100 -50 -80 -50 {}
 T {VCM} -75 -57 0 0 0.2 0.2 {}
-L 4 -100 -30 -80 -30 {}
-T {VBN} -75 -37 0 0 0.2 0.2 {}
 L 4 -100 -10 -80 -10 {}
-T {VBP} -75 -17 0 0 0.2 0.2 {}
-L 4 -100 10 -80 10 {}
-T {VBPC} -75 3 0 0 0.2 0.2 {}
+T {VBN} -75 -17 0 0 0.2 0.2 {}
 L 4 -100 30 -80 30 {}
 T {CLAMP} -75 23 0 0 0.2 0.2 {}
 L 4 80 -70 100 -70 {}
