@@ -6,6 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl line.tcl]
+source [file join $root tcl overflow.tcl]
 
 # Each part starts from power-up. The order-8 line alone is the longest run,
 # so the gain-16 lines go in a second ngspice beside it.
@@ -14,9 +15,15 @@ set parts {
     line_g16   {{first_o2g16 2} {o2g16 2} {o4g16 4}}
 }
 
+# Overflow case: label, kind and order of each line of a part
+set overflow_parts {
+    line_overflow_g64 {{normal_o2g64 normal 2} {o2g64 overflow 2}}
+    line_overflow_g16 {{first_overflow_o2g16 first 2} {normal_o2g16 normal 2} {o2g16 overflow 2}}
+}
+
 set folder $env(SIGNOFF_DIR)
 set decks {}
-foreach {part modes} $parts {
+foreach {part modes} [concat $parts $overflow_parts] {
     dict set decks $part [bench::compose [file join $root benches $part.sp] $folder]
 }
 if {[catch {bench::run $decks} logs]} {
@@ -37,4 +44,12 @@ if {![regexp -line {^power_mw\s*=\s*(\S+)} [dict get $logs line_o8g64] -> power]
     measure::fail "line bench: the order-8 part printed no power"
 }
 line::report $figures
+
+foreach {part modes} $overflow_parts {
+    if {[catch {
+        overflow::report [overflow::analyse [measure::read_table [file join $folder $part.txt]] $modes]
+    } message]} {
+        measure::fail "line bench, $part: $message"
+    }
+}
 measure::figure power_mw $power
