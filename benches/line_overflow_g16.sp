@@ -26,8 +26,10 @@ divshare line bench, overflow case at gain 16: a first line, a normal order-2 li
 
 * The overflow sets in with the third line's first reset slot and lasts to
 * the end of the run. At gain 16 the output rises four times slower than at
-* gain 64 and the first reset sample is held 13 cycles into its slot, so 4 nA
-* is needed to clip it there; 1 nA leaves it 0.54 V short of the ceiling.
+* gain 64 and the first reset sample is held 13 cycles into its slot. With
+* 4 nA that sample comes within 0.13 V of the ceiling and the second clips,
+* so without the clamp the pixel reads 67 mV at tt; 1 nA leaves the first
+* sample 0.54 V short and the pixel reads 272 mV.
 .param overflow = 4n
 .param overflow_on = {reset3 - 3*cycle}
 
