@@ -12,8 +12,8 @@ C {ipin.sym} 60 90 0 0 {name=p4 lab=CLAMP}
 C {iopin.sym} 60 120 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 60 150 0 1 {name=p6 lab=VSS}
 T {local bias} 40 200 0 0 0.3 0.3 {}
-T {The clamp biases itself from one static copy of VBN. Its tail and follower sinks move with OUT and,} 40 230 0 0 0.2 0.2 {}
-T {on the shared VBP, VBPC or VBN, kicked VREF by enough to lower every reset sample by 2 mV at gain 64.} 40 250 0 0 0.2 0.2 {}
+T {The clamp biases itself from one static copy of VBN. Its tail and follower sinks move with OUT; on the} 40 230 0 0 0.2 0.2 {}
+T {shared VBP, VBPC or VBN they would kick VREF and shift the reset samples by about 2 mV at gain 64.} 40 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=MSD l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 340 0 0 {name=l1 lab=VBN}
 C {lab_pin.sym} 220 340 0 1 {name=l2 lab=VSS}
@@ -57,10 +57,10 @@ C {lab_pin.sym} 1060 600 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 1060 570 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1060 630 0 1 {name=l28 lab=sb0}
 T {twin follower on VCM} 1100 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 600 0 0 {name=ROFF w=0.5u l=140u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 600 0 0 {name=ROFF w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 570 0 1 {name=l29 lab=sb0}
 C {lab_pin.sym} 1460 630 0 1 {name=l30 lab=sb}
-T {about 70 kOhm: the clamp level sits 85 mV under VCM, 0.18 to 0.24 V over VOREF} 1520 540 0 0 0.2 0.2 {}
+T {about 30 kOhm: the clamp level sits 50 mV under VCM, 0.24 to 0.28 V over VOREF, clear of the highest reset sample of the staircases at VOREF + 0.16 V} 1520 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MSB l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 800 0 0 {name=l31 lab=vbs}
 C {lab_pin.sym} 220 800 0 1 {name=l32 lab=VSS}
@@ -105,10 +105,10 @@ C {lab_pin.sym} 220 1600 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 220 1570 0 1 {name=l57 lab=OUT}
 C {lab_pin.sym} 220 1630 0 1 {name=l58 lab=VSS}
 T {sinks 60 uA, the most the amplifier can source, at 0.6 V of gate at ss_cold; the shortest L leaks least} 260 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 1600 0 0 {name=CC model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 1600 0 0 {name=CC model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l59 lab=G}
 C {lab_pin.sym} 620 1630 0 1 {name=l60 lab=OUT}
-T {Miller capacitor, about 15 fF: settles without ringing at every corner with 0.1 to 1 pF on OUT} 680 1540 0 0 0.2 0.2 {}
+T {Miller capacitor, about 25 fF: no ringing at any corner from 0.05 to 1 pF on OUT; 15 fF rang at ff_cold} 680 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=MGD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1600 0 0 {name=l61 lab=clamp_b}
 C {lab_pin.sym} 1060 1600 0 1 {name=l62 lab=VSS}
