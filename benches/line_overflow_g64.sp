@@ -26,10 +26,11 @@ divshare line bench, overflow case at gain 64: a normal order-2 line, then an ov
 
 * The overflow sets in with the second line's first reset slot and lasts to
 * the end of the run. 1 nA takes the amplifier output to its ceiling well
-* before the first reset sample is held, 56 cycles into the slot. The 0.7 pA of
-* a pixel that only just overflows would move it by about 18 mV over these
-* two reset samples (2 mV at gain 16), since the follower's gate loads the
-* sense node, and would show nothing of the clipping.
+* before the first reset sample is held, 56 cycles into the slot. Scaled from
+* the transfer's response, the 0.7 pA of a pixel that only just overflows
+* would move it by about 18 mV over these two reset samples (2 mV at gain 16)
+* and show nothing of the clipping, because the follower's gate loads the
+* sense node.
 .param overflow = 1n
 .param overflow_on = {reset2 - 3*cycle}
 
