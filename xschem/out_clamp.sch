@@ -57,10 +57,10 @@ C {lab_pin.sym} 1060 600 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 1060 570 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1060 630 0 1 {name=l28 lab=sb0}
 T {twin follower on VCM} 1100 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1460 600 0 0 {name=ROFF w=0.5u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 600 0 0 {name=ROFF w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 570 0 1 {name=l29 lab=sb0}
 C {lab_pin.sym} 1460 630 0 1 {name=l30 lab=sb}
-T {about 30 kOhm: the clamp level sits 50 mV under VCM, 0.24 to 0.28 V over VOREF, clear of the highest reset sample of the staircases at VOREF + 0.16 V} 1520 540 0 0 0.2 0.2 {}
+T {about 15 kOhm: the clamp level sits 35 mV under VCM, 0.26 to 0.30 V over VOREF; any nearer and the sink's leakage at ff_hot moves the reset samples of a normal pixel} 1520 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MSB l=1u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 800 0 0 {name=l31 lab=vbs}
 C {lab_pin.sym} 220 800 0 1 {name=l32 lab=VSS}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 220 1270 0 1 {name=l53 lab=G}
 C {lab_pin.sym} 220 1330 0 1 {name=l54 lab=VSS}
 T {holds G within a few mV of VSS below the clamp level} 260 1240 0 0 0.2 0.2 {}
 T {sink and compensation} 40 1500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MK l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MK l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1600 0 0 {name=l55 lab=G}
 C {lab_pin.sym} 220 1600 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 220 1570 0 1 {name=l57 lab=OUT}
 C {lab_pin.sym} 220 1630 0 1 {name=l58 lab=VSS}
-T {sinks 60 uA, the most the amplifier can source, at 0.6 V of gate at ss_cold; the shortest L leaks least} 260 1540 0 0 0.2 0.2 {}
+T {sinks 60 uA, the most the amplifier can source, at 0.65 V of gate at ss_cold; leaks about 20 nA at ff_hot, and a longer L leaks more} 260 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 1600 0 0 {name=CC model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l59 lab=G}
 C {lab_pin.sym} 620 1630 0 1 {name=l60 lab=OUT}
