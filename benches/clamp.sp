@@ -4,10 +4,9 @@ divshare clamp bench: output clamp on the column amplifier, overflow ramp and no
 * clamp.sp: output clamp level, ringing and release at gain 64
 * =============================================================================
 
-* Each amplifier has its own clamp. The column falls 8 mV in 1 us while the
-* clamp is on, which drives the output 0.5 V past the clamp level. A third
-* amplifier sees a 1 mV fall, stays below the clamp level, and is compared
-* with a fourth whose clamp is never enabled.
+* An 8 mV fall of the column while the clamp is on would lift the output by
+* 0.5 V, far past the clamp level. A 1 mV fall keeps it below the level, so
+* that amplifier is compared with a twin whose clamp is never enabled.
 
 .param drop_over   = 8m
 .param drop_normal = 1m
