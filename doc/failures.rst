@@ -38,14 +38,46 @@ marked open where no fix has landed. Figures are from schematic simulations at t
      - it is grounded through a switch on the inverted autozero phase
    * - summing-node drift of -229 uV/us at tt and -745 uV/us at ff_hot
      - gate tunnelling of the thin-oxide input pair, 10 to 30 times the 0.5 pA budget
-     - open
+     - the pair's other gate sits on VREF held on 68 Cu, the summing node's own capacitance,
+       so both gates droop alike, and autozero is a T-switch: 0.08 pA net at tt, 0.26 pA at
+       ff_hot
    * - settle16 of 660 to 890 ns
      - the settle bench drove the input through 20 kOhm and the 2 pF line, so it timed the
        line's charging and not the amplifier
      - the settle bench drives the line through 50 Ohm with a 1 ns edge (219 ns at tt)
-   * - VOREF and VCM 1.5 to 5.6 mV off 200 ns after a 1 pF kick
-     - the 5 uA reference followers can sink or source only 5 uA
-     - open
+   * - VOREF 2.9 to 17.4 mV off 200 ns after a 0.3 V step on a 1 pF holder
+     - the 5 uA follower recovers with a time constant of about 72 ns at tt
+     - a 10 uA tail and a 16 um pair: 0.05 to 0.82 mV (VCM was already within 0.013 mV, with
+       its 40 uA follower)
+   * - gain64 of 4.60 % at ss_hot and 3.29 % at ff_hot once the drift was gone
+     - the fold sinks, the top mirror and the nMOS booster's input device Q2 left saturation
+       at 125 C; 63.6 dB open loop at ss_hot
+     - cascodes MC1/MC2 at 30 um and MPC1/MPC2 at 45 um for a low VGS, a 12 um top mirror,
+       wider level shifts and booster pair: 71.3 dB and 2.13 % at ss_hot (three recorded
+       steps: 2.51, 2.55, 2.13 %)
+   * - the open-loop copy of the gain bench found no operating point beside the two
+       closed-loop amplifiers, and the output-floor search failed for mismatch sample 3
+     - the floating summing and held nodes of three amplifiers in one operating point, and a
+       floor search that started every level from scratch
+     - the open-loop copy runs in an ngspice of its own, and the floor search steps down from
+       0.53 V, each level from the one before; a search that finds no floor fails the run
+   * - both gain boosters had 27 to 58 deg of phase margin
+     - their non-dominant poles (fold node, 1 uA level shifts, 4 um-long mirror loads) sat near
+       100 MHz against crossovers of 61 to 149 MHz
+     - CBN and CBP on the booster outputs, level shifts at 4 uA, 1 um and 2 um mirror loads:
+       61 to 69 deg on the schematic, the boosters 1.07 to 1.33 times as fast as the main
+       loop
+   * - the main loop in autozero with the heavy load had 57 deg at ss_cold
+     - the two halves of the autozero T-switch in series, weak near 0.35 V at 1.08 V
+     - SAZ and SH at 3 um, SAZO at 6 um: 64.5 deg
+   * - the output sat 38 mV higher after the autozero release with the column source's gate
+       held
+     - the hold switch's channel charge on the 1 pF hold capacitor
+     - a half-size dummy in antiphase: 5.6 mV
+   * - the column line stayed uncharged and the amplifier sat at its floor for a whole line
+     - the column source's gate was held from power-up, so it started at VDDH
+     - the gate tracks while the sequencer is idle and through autozero, and is held only from
+       the autozero release to the end of the line (BUSY port)
 
 2. CMS network and output buffer
 ================================
@@ -175,8 +207,146 @@ marked open where no fix has landed. Figures are from schematic simulations at t
    * - no noise figure at ff_hot
      - the off autozero switch leaks about 16 pS, comparable to the 1 TOhm paths, and the
        amplify-phase DC solution has several branches
-     - open
+     - the T-switch leaves the summing-node switch with no voltage across it, and the held
+       reference gets a path of its own whose source moves with each resistance step:
+       46.1 uV at ff_hot
    * - noise of 233 uV at tt against 60 uV
      - VREF comes from a current-fed divider through a small pMOS, filtered near 500 kHz,
        and reaches the output with the full noise gain of 65
-     - open
+     - VREF is sampled onto a hold capacitor with autozero, so its noise and kT/C are one
+       constant over the line: 66.9 uV at tt
+   * - noise of 66.9 uV at tt with VREF held
+     - the reference current's noise, copied into the column current by the bias legs
+       (54 uV)
+     - the column source's gate is held from the autozero release too: 39.0 uV at tt
+   * - the amplifier output drifted by 16 mV/us in the noise bench's transient, and its level
+       differed by 43 mV between runs
+     - the bench-only DC paths to 0 V sources drained the held gate during the transient
+     - the transient runs without the bench-only paths
+   * - the hold-level search of the noise bench diverged at 1e11 Ohm
+     - the held reference's source kept its offset when the path grew tenfold
+     - its offset is scaled with each resistance step
+
+5. Output clamp
+===============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - enabling the clamp lowered the amplifier output by 2.5 mV, and every reset sample of
+       the order-8 line sat 2 mV lower
+     - the clamp's tail and followers hung on VBP, VBPC and VBN, and its switched tail kicked
+       VREF
+     - the clamp biases itself from one static copy of VBN, its tail is always on, and CLAMP
+       only releases the hold on the sink's gate
+   * - the clamp loop rang by 76 to 124 mV with 0.1 pF on the output
+     - too little compensation of the two-stage loop under a light load
+     - a 25 fF Miller capacitor: 0.05 mV or less at every corner
+   * - a normal output 90 mV under the clamp level sat 0.44 mV lower at ff_hot
+     - the 6 um sink leaked about 28 nA at 125 C
+     - a 4 um sink and the clamp level 35 mV under VCM: 0.16 mV
+   * - a 0.7 pA overflow did not clip the line bench's amplifier
+     - the follower's gate adds to the 1.5 fF sense node
+     - 1 nA at gain 64 and 4 nA at gain 16, which read -0.4 mV and 67 mV at tt without the
+       clamp
+
+6. col_amp layout
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS widths short (MT 60 um against 72)
+     - integer division in the finger width
+     - the finger width is computed in floating point
+   * - pMOS drain strips open
+     - the Metal2 extension stopped 15 nm short of the generator's strip
+     - the extension reaches 0.3 um into the finger
+   * - 123 pSD.i and pSD.j errors
+     - the guard ring came 0.4 um from the diffusion
+     - the guard ring kept 0.6 um off
+   * - M1.b and M2.b on fingers under 0.6 um, and on 0.2 um-long multi-finger devices
+     - the generator's gate contacts too close to the strips and to each other
+     - the generator's wider gate contact options and joined gates for those devices
+   * - M3.c1 and V3.c1
+     - Via2 and Via3 at the ends of the bars had no end cap
+     - the bars run 0.25 um past their end vias
+   * - the stability bench stopped on the extracted col_amp
+     - the extraction gives each finger of M2 a card of its own, drain and source in either
+       order, so six cards had their gate on X
+     - every finger of one device is cut, and cards that are no fingers of one device fail
+   * - on the extracted col_amp the pMOS booster crosses over at 0.88 to 0.99 times the
+       autozero main loop, with 56.6 deg at ff_cold
+     - the booster's nets run along the trunks of the whole device row
+     - CC at 32 Cu slows the autozero loop (0.95 to 0.99); open, listed in signoff/pending
+
+7. Measurement
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - a sequencer holding slot 3 twice passed the cms and line benches (0.12 and 0.09 mV)
+     - the expected result came from the input at the instants where the holders opened
+     - the expected result comes from the deck's levels (cms) or the amplifier output (line)
+       at the holds the plan names, and the network's holds are only counted
+   * - a one-entry slip of the sequencer's table moved the result by only 2.1 mV
+     - neighbouring slots 17 mV apart
+     - a staircase whose signal levels mirror the reset shape with other steps: every
+       one-sample slip moves the result by at least 4.375 mV
+   * - a good cms error of 0.049 mV was refused
+     - signoff's check for a missing unit prefix
+     - as_printed on both benches
+   * - order-8 samples fell 10 to 17 % short of the staircase steps at the holds
+     - the amplifier output was still settling after each step and after the holder kick
+     - steps three cycles after the previous hold, 1.1 times the cms steps
+   * - a dead amplifier read as a perfect dark line (0.42 mV at tt)
+     - with the expected result taken at the amplifier output, a line with the output at its
+       floor agrees with itself
+     - a sample outside the amplifier's output range (0.30 V to VDD less 0.30 V) fails the line
+
+
+8. Stability bench
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the main loop read a loop gain of -8.7e3 at 100 Hz at ss_cold in autozero
+     - the bench source in series with VREF moved the OTA's common mode too
+     - the main loop is cut at M2's gate on the summing node
+   * - gain-64 heavy margin read 13 deg low
+     - the servo's 0.1 uS outweighed the 41 fF feedback unit up to 400 kHz
+     - the servo drive passes a 1 GOhm, 1 F low-pass
+   * - the main loop read +62 deg of phase at 10 Hz at the fast corners
+     - the 1e9 H break inductor passed 16 pS into the floating summing node
+     - a 1e12 H inductor and sweeps from 1 kHz
+   * - the boosters read 3 to 6 deg low
+     - a replica with its drain on its source doubled the gate capacitance on the fold node
+     - the replica's terminals sit on voltage copies of the cut device's nets
+   * - the pMOS booster read 8 deg while a kick rang with a damping of 0.36
+     - cut at the cascode gate, the loop kept a passive round trip of -0.8 through that
+       gate's capacitance
+     - each booster is cut at its own input gate on the fold node
+   * - no operating point for the booster loops once col_amp was re-sized, and none in the
+       bias tree's heavy case with the amplifier in autozero
+     - six amplifiers with floating nodes in one operating point, and an autozero amplifier
+       next to the cut bias tree
+     - one ngspice a case, and the heavy case holds the amplifier at gain 16 with the 4 Cu
+       that autozero hangs on VOREF as a bench capacitor
