@@ -1,29 +1,91 @@
 # =============================================================================
-# results.tcl: README results table from a sign-off run's table
+# results.tcl: README results table from the sign-off run's tables
 # =============================================================================
 
-# Usage: tclsh tcl/results.tcl RUN_NAME [TABLE]
-# RUN_NAME says which run made the table, TABLE defaults to the last whole
-# sign-off run's spec/table.md.
+# Usage: tclsh tcl/results.tcl RUN_NAME [BUILD_FOLDER]
+# RUN_NAME says which run made the tables; BUILD_FOLDER defaults to build/signoff.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
+# Benches that simulate col_amp, which both configurations take from its
+# extracted layout; every other block is simulated from its schematic
+set extracted_benches {gain settle stability line linearity noise clamp}
+
+namespace eval results {}
+
+# [[spec]] rows of a configuration and the files it includes: about -> figure
+proc results::rows {path} {
+    set found {}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
+        set found [rows $included]
+    }
+    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set next [string first "\[\[" $text $start]
+        set body [string range $text $start [expr {$next < 0 ? "end" : $next - 1}]]
+        if {![regexp -line {^about\s*=\s*"([^"]+)"} $body -> about]
+                || ![regexp -line {^figure\s*=\s*"([^"]+)"} $body -> figure]} {
+            error "$path: a \[\[spec\]\] row without about or figure"
+        }
+        dict set found $about $figure
+    }
+    return $found
+}
+
+# Table of one configuration with a column that names the netlist of each row
+proc results::table {config path all_extracted} {
+    global extracted_benches
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {![string match "| Row |*" [lindex $lines 0]]} {
+        error "$path is not a sign-off table"
+    }
+    set rows [rows $config]
+    set out [list "[lindex $lines 0] Netlist |" "[lindex $lines 1]---|"]
+    foreach line [lrange $lines 2 end] {
+        set about [string trim [lindex [split $line |] 1]]
+        if {![dict exists $rows $about]} {
+            error "$path: row '$about' is in no \[\[spec\]\] of $config"
+        }
+        set bench [lindex [split [dict get $rows $about] .] 0]
+        if {$all_extracted} {
+            set netlist "col_amp extracted"
+        } elseif {$bench in $extracted_benches} {
+            set netlist "col_amp extracted, other blocks schematic"
+        } else {
+            set netlist "schematic"
+        }
+        lappend out "$line $netlist |"
+    }
+    return [join $out "\n"]
+}
+
+# The commands below run only when the file is the script, not when a test
+# sources it
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 if {[llength $argv] < 1} {
-    puts stderr "results: name the run that made the table"
+    puts stderr "results: name the run that made the tables"
     exit 2
 }
 set run [lindex $argv 0]
-set table_path [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/signoff/divshare/spec/table.md"}]
-if {![file readable $table_path]} {
-    puts stderr "results: no table at $table_path"
-    exit 1
-}
-set channel [open $table_path r]
-set table [string trim [read $channel]]
-close $channel
-if {![string match "| Row |*" $table]} {
-    puts stderr "results: $table_path is not a sign-off table"
+set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : "build/signoff"}]
+
+if {[catch {
+    set chain [results::table signoff/divshare.toml [file join $folder divshare spec table.md] 0]
+    set drawn [results::table signoff/col_amp.toml [file join $folder col_amp spec table.md] 1]
+} message]} {
+    puts stderr "results: $message"
     exit 1
 }
 
@@ -38,10 +100,10 @@ if {$first < 0 || $last < $first} {
     puts stderr "results: README.md has no results markers"
     exit 1
 }
-set block "$begin\nRun: $run. Figures are from the schematic netlists.\n\n$table\n$end"
+set block "$begin\nRun: $run.\n\nThe whole chain, signoff/divshare.toml:\n\n$chain\n\nThe drawn column amplifier alone, signoff/col_amp.toml:\n\n$drawn\n$end"
 set readme [string replace $readme $first [expr {$last + [string length $end] - 1}] $block]
 set channel [open README.md.partial w]
 puts -nonewline $channel $readme
 close $channel
 file rename -force README.md.partial README.md
-puts "README.md results from $table_path"
+puts "README.md results from [file join $folder divshare spec table.md] and [file join $folder col_amp spec table.md]"

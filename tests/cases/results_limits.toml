@@ -1,0 +1,6 @@
+# Test input: the included rows
+[[spec]]
+name   = "gain64"
+figure = "gain.error64_pct"
+max    = 4
+about  = "column gain at 64"
