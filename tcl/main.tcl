@@ -75,7 +75,7 @@ proc main::status {value low high} {
 # Rows of the specification with the figure, its unit and met or missed,
 # then every other figure of the bench with its unit
 proc main::table {corner rows figures} {
-    set lines [list "divshare line at $corner, schematic netlists (signoff sim, bench line)" ""]
+    set lines [list "divshare line at $corner, col_amp from its extracted layout, every other block from its schematic (signoff sim, bench line)" ""]
     lappend lines [format "%-18s %-14s %-12s %-6s %-12s %s" row limit figure unit status source]
     set shown {}
     foreach row $rows {
@@ -90,10 +90,10 @@ proc main::table {corner rows figures} {
         set limit [join $bounds ", "]
         set value [expr {[dict exists $figures $figure] ? [dict get $figures $figure] : "none"}]
         lappend lines [format "%-18s %-14s %-12s %-6s %-12s %s" $name $limit $value $unit \
-            [status $value $min $max] schematic]
+            [status $value $min $max] "col_amp extracted"]
         lappend shown $figure
     }
-    lappend lines "" "other figures of the line bench (schematic):"
+    lappend lines "" "other figures of the line bench (col_amp extracted, other blocks schematic):"
     dict for {name value} $figures {
         if {$name ni $shown} {
             lappend lines [format "  %-26s %-12s %s" $name $value [unit $name]]

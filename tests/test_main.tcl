@@ -124,7 +124,7 @@ test limits-locked {the project's limits give the line rows} -body {
 test table-status {met, missed and not printed against each bound, with units} -body {
     set rows [dict get [main::limits $::limits] rows]
     set lines [main::table tt $rows {error_o8g64_mv 2.5 time_o8g64_us 27.2 power_mw 0.397 buffer_gain 0.994}]
-    list [regexp {function\s+at most 2\s+2.5\s+mV\s+missed\s+schematic} [join $lines \n]] \
+    list [regexp {function\s+at most 2\s+2.5\s+mV\s+missed\s+col_amp extracted} [join $lines \n]] \
         [regexp {headroom\s+at least 0.6\s+none\s+V\s+not printed} [join $lines \n]] \
         [regexp {time_o8g64_us\s+27.2\s+us} [join $lines \n]] [regexp {power_mw\s+0.397\s+mW} [join $lines \n]]
 } -result {1 1 1 1}
