@@ -57,11 +57,13 @@ set devices {
 }
 
 # Order along the row. A device named twice is drawn as two halves, so the
-# input pair, the fold sinks and the top mirror sit in ABBA order.
+# input pair, the fold sinks and the top mirror sit in ABBA order. Each
+# booster follows the cascode that it drives, to keep fl, fr, pl and pr
+# short, because their wiring sets the booster loops' second poles.
 set row {
     MT M1 M2 M2 M1 SAZ SH SAZO SAZT
-    MN1 MN2 MN2 MN1 MC1 MC2 MP1 MP2 MP2 MP1 MPC1 MPC2
-    QT Q1 Q2 QN1 QN2 S1 S1T S2 S2T RT R1 R2 RP1 RP2
+    MN1 MN2 MN2 MN1 MC1 MC2 QT Q1 Q2 QN1 QN2
+    MP1 MP2 MP2 MP1 MPC1 MPC2 S1 S2 S1T S2T RT R1 R2 RP1 RP2
     SFN SFP S16N S16P S64 SR SC SCR I1N I1P I2N I2P I3N I3P I4N I4P
 }
 
@@ -284,29 +286,31 @@ proc plain_array {net left columns rows} {
     return [expr {$last + $m5_half}]
 }
 
-set cc_right [plain_array cc [expr {$main_right + 4.0}] 8 4]
+# Booster compensation capacitors: top net, bottom net, side. They sit
+# between the main array and CC, under their boosters, so that gbn and gbp
+# stay short trunks.
+set small_y [expr {$caps_top - 5.0}]
+set booster_x [expr {$main_right + 4.0}]
+foreach {top bottom side} {gbn VSS 6.0 gbp VDD 7.0} {
+    set half [expr {$side / 2.0}]
+    set booster_x [expr {$booster_x + $half}]
+    unit_cap $booster_x $small_y $side
+    top_tap $top $booster_x [expr {$small_y + $half - 0.2}]
+    set via_x [side_tab [expr {$booster_x + $half}] 1 $small_y]
+    drop $bottom $via_x $small_y
+    set booster_x [expr {$booster_x + $half + 6.0}]
+}
+
+set cc_right [plain_array cc [expr {$booster_x - 2.0}] 8 4]
 set ch_right [plain_array vrh [expr {$cc_right + 4.0}] 17 4]
 
 # delay capacitor of the autozero phase
 set delay_x [expr {$ch_right + 6.0}]
-set delay_y [expr {$caps_top - 5.0}]
 set delay_half [expr {$delay / 2.0}]
-unit_cap $delay_x $delay_y $delay
-top_tap azd $delay_x [expr {$delay_y + $delay_half - 0.2}]
-set via_x [side_tab [expr {$delay_x + $delay_half}] 1 $delay_y]
-drop VSS $via_x $delay_y
-
-# booster compensation capacitors: name, top net, bottom net, side
-set booster_x [expr {$delay_x + $delay_half + 6.0}]
-foreach {top bottom side} {gbn VSS 6.0 gbp VDD 7.0} {
-    set half [expr {$side / 2.0}]
-    set booster_x [expr {$booster_x + $half}]
-    unit_cap $booster_x $delay_y $side
-    top_tap $top $booster_x [expr {$delay_y + $half - 0.2}]
-    set via_x [side_tab [expr {$booster_x + $half}] 1 $delay_y]
-    drop $bottom $via_x $delay_y
-    set booster_x [expr {$booster_x + $half + 6.0}]
-}
+unit_cap $delay_x $small_y $delay
+top_tap azd $delay_x [expr {$small_y + $delay_half - 0.2}]
+set via_x [side_tab [expr {$delay_x + $delay_half}] 1 $small_y]
+drop VSS $via_x $small_y
 
 # =============================================================================
 # Device row
