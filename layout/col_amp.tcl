@@ -20,7 +20,7 @@ set devices {
     MP2   pmos  12    0.5   4   pr    ol    VDD   VDD
     MPC1  pmos  45    0.5   9   ol    VBPC  pl    pl
     MPC2  pmos  45    0.5   9   OUT   gbp   pr    pr
-    QT    pmos  4     0.5   1   tbn   VBP   VDD   VDD
+    QT    pmos  5     0.5   1   tbn   VBP   VDD   VDD
     Q1    pmos  8     1     2   dan   fl    tbn   VDD
     Q2    pmos  8     1     2   gbn   fr    tbn   VDD
     QN1   nmos  2     2     1     dan   dan   VSS   VSS
@@ -32,8 +32,8 @@ set devices {
     RT    nmos  4     1     1       tbp   VBN   VSS   VSS
     R1    nmos  4     1     1     dbp   spl   tbp   VSS
     R2    nmos  4     1     1     gbp   spr   tbp   VSS
-    RP1   pmos  2     1     1     dbp   dbp   VDD   VDD
-    RP2   pmos  2     1     1     gbp   dbp   VDD   VDD
+    RP1   pmos  2     0.5   1     dbp   dbp   VDD   VDD
+    RP2   pmos  2     0.5   1     gbp   dbp   VDD   VDD
     I1N   nmos  0.5   0.13  1   azb   AZ    VSS   VSS
     I1P   pmos  1     0.13  1   azb   AZ    VDD   VDD
     I2N   nmos  0.3   0.5   1   azd   azb   VSS   VSS
@@ -291,7 +291,7 @@ proc plain_array {net left columns rows} {
 # stay short trunks.
 set small_y [expr {$caps_top - 5.0}]
 set booster_x [expr {$main_right + 4.0}]
-foreach {top bottom side} {gbn VSS 6.0 gbp VDD 7.0} {
+foreach {top bottom side} {gbn VSS 6.0 gbp VDD 8.0} {
     set half [expr {$side / 2.0}]
     set booster_x [expr {$booster_x + $half}]
     unit_cap $booster_x $small_y $side

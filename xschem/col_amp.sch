@@ -85,12 +85,12 @@ C {lab_pin.sym} 1060 930 0 1 {name=l43 lab=pr}
 C {lab_pin.sym} 1060 990 0 1 {name=l44 lab=OUT}
 T {output cascode} 1100 900 0 0 0.2 0.2 {}
 T {booster of the nMOS cascode} 40 1220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=QT l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=QT l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1300 0 0 {name=l45 lab=VBP}
 C {lab_pin.sym} 220 1300 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 220 1270 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 220 1330 0 1 {name=l48 lab=tbn}
-T {booster tail 5 uA} 260 1240 0 0 0.2 0.2 {}
+T {booster tail 6.25 uA, so the booster crosses over above the autozero loop at ff_hot} 260 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1300 0 0 {name=Q1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 1300 0 0 {name=l49 lab=fl}
 C {lab_pin.sym} 640 1300 0 1 {name=l50 lab=VDD}
@@ -158,18 +158,18 @@ C {lab_pin.sym} 1060 2040 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1060 2010 0 1 {name=l91 lab=gbp}
 C {lab_pin.sym} 1060 2070 0 1 {name=l92 lab=tbp}
 T {booster pair} 1100 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2040 0 0 {name=RP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2040 0 0 {name=RP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 2040 0 0 {name=l93 lab=dbp}
 C {lab_pin.sym} 1480 2040 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 1480 2010 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1480 2070 0 1 {name=l96 lab=dbp}
-T {1 um load: mirror pole high, at some booster gain} 1520 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2240 0 0 {name=RP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 um load: mirror pole well above the booster crossover, at some booster gain} 1520 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2240 0 0 {name=RP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2240 0 0 {name=l97 lab=dbp}
 C {lab_pin.sym} 220 2240 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 220 2210 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 220 2270 0 1 {name=l100 lab=gbp}
-T {1 um load} 260 2180 0 0 0.2 0.2 {}
+T {0.5 um load} 260 2180 0 0 0.2 0.2 {}
 T {AZ and G64 phases} 40 2500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2580 0 0 {name=I1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2580 0 0 {name=l101 lab=AZ}
@@ -323,7 +323,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 5380 0 0 {name=CBN model=cap_cmim w=6u l=6u m=1 s
 C {lab_pin.sym} 200 5350 0 1 {name=l207 lab=gbn}
 C {lab_pin.sym} 200 5410 0 1 {name=l208 lab=VSS}
 T {sets the nMOS booster's dominant pole below the fold and mirror poles} 260 5320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 5380 0 0 {name=CBP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 5380 0 0 {name=CBP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 5350 0 1 {name=l209 lab=gbp}
 C {lab_pin.sym} 620 5410 0 1 {name=l210 lab=VDD}
-T {same for the pMOS booster, referred to VDD like its cascode's source} 680 5320 0 0 0.2 0.2 {}
+T {same for the pMOS booster, referred to VDD like its cascode's source; 8 um keeps its crossover below the pole of pr} 680 5320 0 0 0.2 0.2 {}
