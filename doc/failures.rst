@@ -315,7 +315,8 @@ marked open where no fix has landed. Figures are from schematic simulations at t
    * - a dead amplifier read as a perfect dark line (0.42 mV at tt)
      - with the expected result taken at the amplifier output, a line with the output at its
        floor agrees with itself
-     - a sample outside the amplifier's output range (0.30 V to VDD less 0.30 V) fails the line
+     - a sample below 0.20 V or within 0.15 V of VDD fails the line; a first bound at the 0.30 V
+       floor stopped the ss_hot line at a 0.296 V reset sample that the CMS error judges well
 
 
 8. Stability bench

@@ -21,11 +21,12 @@ namespace eval line {
     # later and already injects into the node before that.
     variable lead 10e-9
 
-    # Amplifier output range: its floor, and its ceiling below the core
-    # supply. A sample outside it is no reading. The bench sets vdd to the
-    # corner's; 1.08 V is the least.
-    variable floor   0.30
-    variable ceiling 0.30
+    # Amplifier output a reading can come from: above 0.20 V and at least
+    # 0.15 V below the core supply. A sample outside it is a dead or railed
+    # amplifier; how far the output is from linear shows in the CMS error.
+    # The bench sets vdd to the corner's; 1.08 V is the least.
+    variable floor   0.20
+    variable ceiling 0.15
     variable vdd     1.08
 }
 

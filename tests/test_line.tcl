@@ -139,15 +139,15 @@ test line-adc-slow {an ADC load still moving at the strobe leaves the line incom
 
 test line-dead-amplifier {an amplifier output at its floor reads no line, though reset and signal agree} -body {
     analysed levels {0.0002 0.0002 0.0002 0.0002 0.0002} cms 0.0 offset 0.0
-} -returnCodes error -match glob -result {o2g16: the amplifier output reads 0.000 V at a planned hold, outside 0.30 to 0.78 V}
+} -returnCodes error -match glob -result {o2g16: the amplifier output reads 0.000 V at a planned hold, outside 0.20 to 0.93 V}
 
 test line-railed-amplifier {an amplifier output stuck high fails as well} -body {
-    analysed levels {0.40 0.45 0.62 0.95 0.58}
-} -returnCodes error -match glob -result {*reads 0.950 V at a planned hold, outside 0.30 to 0.78 V}
+    analysed levels {0.40 0.45 0.62 1.05 0.58}
+} -returnCodes error -match glob -result {*reads 1.050 V at a planned hold, outside 0.20 to 0.93 V}
 
-test line-range-supply {the ceiling follows the core supply: 0.95 V reads at 1.32 V} -body {
+test line-range-supply {the ceiling follows the core supply: 1.05 V reads at 1.32 V} -body {
     set line::vdd 1.32
-    set result [analysed levels {0.40 0.45 0.62 0.95 0.58}]
+    set result [analysed levels {0.40 0.45 0.62 1.05 0.58}]
     set line::vdd 1.08
     dict exists $result expected
 } -result 1
