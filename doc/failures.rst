@@ -316,7 +316,7 @@ marked open where no fix has landed. Figures are from schematic simulations at t
      - with the expected result taken at the amplifier output, a line with the output at its
        floor agrees with itself
      - a sample below 0.20 V or within 0.15 V of VDD fails the line; a first bound at the 0.30 V
-       floor stopped the ss_hot line at a 0.296 V reset sample that the CMS error judges well
+       floor stopped the ss_hot line at a 0.296 V reset sample which the CMS error judges
 
 
 8. Stability bench
