@@ -15,6 +15,15 @@ its well on its output drives the result into the 1 pF sampling capacitor of a l
 SystemVerilog sequencer at 50 MHz times every switch through kit standard-cell buffers and
 level shifters. There is no trim, so every offset is untrimmed.
 
+The amplifier's input pair takes VREF on its non-inverting gate through a switch that opens
+with autozero, onto 68 unit capacitors, as many as the summing node carries. The reference's
+noise and kT/C are then one constant over the line, which the subtraction removes, and the
+gate current of the two thin-oxide gates droops both alike. The column source's gate is held
+in the same way from the autozero release to the end of the line, so the bias tree's noise
+does not reach the column either. In the reset phase a clamp limits the amplifier output about
+0.28 V above VOREF, so that a pixel that overflows during the reset samples reads as a large
+signal and not black.
+
 The result at the network output is VCM + D, where D is the reset mean minus the signal mean of
 the amplifier output. Light lowers the sense node, the column follows it down and the inverting
 amplifier output rises from its reset level, so the result falls below VCM as light grows.
@@ -60,6 +69,14 @@ placed by the benches.
      - in
      - 0 or VDD
      - network switches, high to close, each through a level shifter
+   * - CLAMP
+     - in
+     - 0 or VDD
+     - output clamp enable, high through the reset samples
+   * - BUSY
+     - in
+     - 0 or VDD
+     - line in progress; the column source's gate is held while BUSY is high and AZ low
 
 The network switch lines are assigned as follows.
 
