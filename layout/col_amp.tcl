@@ -451,17 +451,10 @@ foreach net $trunks {
     set xs {}
     set index [lsearch -exact $trunks $net]
     set y [expr {$channel_top - $trunk_pitch * $index}]
-    foreach tap $risers {
-        lassign $tap tap_net x top
+    foreach tap [concat $risers $drops] {
+        lassign $tap tap_net x end
         if {$tap_net ne $net} continue
-        rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$top + 0.15}]
-        square via4 $x $y 0.2
-        lappend xs $x
-    }
-    foreach tap $drops {
-        lassign $tap tap_net x bottom
-        if {$tap_net ne $net} continue
-        rect metal4 [expr {$x - 0.1}] [expr {$bottom - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        rect metal4 [expr {$x - 0.1}] [expr {min($y, $end) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $end) + 0.15}]
         square via4 $x $y 0.2
         lappend xs $x
     }

@@ -6,29 +6,15 @@ namespace eval overflow {
     # Levels are read this long before a switch gate crosses half its swing,
     # as in the line figures.
     variable lead 10e-9
-
-    variable gates {v(xdut.xcms.s1) v(xdut.xcms.s2) v(xdut.xcms.s3) v(xdut.xcms.s4) v(xdut.xcms.s5)}
 }
 
-# Sampling instants: a bus switch opening while the track switch is closed
-proc overflow::holds {table level from to} {
-    variable gates
-    set found {}
-    foreach gate $gates {
-        foreach time [measure::edges $table $gate $level fall $from $to] {
-            if {[measure::at $table v(xdut.xcms.s0) $time] > $level} {
-                lappend found $time
-            }
-        }
-    }
-    return [lsort -real $found]
-}
+# The sampling instants are line::holds, so line.tcl is sourced first.
 
 # Held levels, CMS result and expected result of one line
 proc overflow::one {table label kind order start strobe level} {
     variable lead
 
-    set holds [holds $table $level $start $strobe]
+    set holds [line::holds $table $level $start $strobe]
     if {[llength $holds] != 2 * $order} {
         error "$label: [llength $holds] sampling instants, not [expr {2 * $order}]"
     }

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl measure.tcl]
+source [file join $here .. tcl line.tcl]
 source [file join $here .. tcl overflow.tcl]
 
 set modes {{normal_o2g64 normal 2} {o2g64 overflow 2}}
