@@ -17,10 +17,11 @@ set parts {
 
 set line::vdd $env(SIGNOFF_VDD)
 
-# Overflow case: label, kind and order of each line of a part
+# Overflow case: label, kind and order of each line of a part. The other
+# parts' lines, which run with the clamp too, show that it leaves a normal
+# reading alone.
 set overflow_parts {
-    line_overflow_g64 {{normal_o2g64 normal 2} {o2g64 overflow 2}}
-    line_overflow_g16 {{first_overflow_o2g16 first 2} {normal_o2g16 normal 2} {o2g16 overflow 2}}
+    line_overflow {{o2g64 overflow 2} {o2g16 overflow 2}}
 }
 
 set folder $env(SIGNOFF_DIR)

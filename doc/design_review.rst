@@ -8,7 +8,7 @@ divshare design review
 The plan was reviewed before design work by breaking it with concrete cases. The table below
 holds each failing case, its severity, the fix that went into the plan or the design, and the
 bench that covers it. The figures are from the schematic netlists in the sign-off run named in
-section 3, at tt and at the worst corner of that run.
+section 4, at tt and at the worst corner of that run.
 
 .. list-table::
    :header-rows: 1
@@ -54,12 +54,12 @@ section 3, at tt and at the worst corner of that run.
        at a rail.
      - medium
      - noiseless DC paths of 1 TOhm hold the transient operating point
-     - noise bench, op_error_mv: 0.02 mV at tt, under 0.05 mV at four corners; at ff_hot no operating point is found (listed in signoff/pending)
+     - noise bench, op_error_mv: 0.02 mV at tt, under 0.05 mV at four corners; at ff_hot no operating point was found. In the run of section 4 every corner has one, within 2.4 mV of the transient level
    * - R7
      - A pixel that overflows during the reset samples reads black.
      - medium
      - a clamp that limits what cms_net samples in the reset phase (section 2, case C2)
-     - not built yet; listed in signoff/pending
+     - built after this run; see section 3
    * - R8
      - A 67.5-cycle sample slot makes the sample spacing unequal.
      - low
@@ -89,13 +89,13 @@ Five further faults were suspected but not shown. Each has its printed figure.
      - Result
    * - gate current of the thin-oxide input pair against the 0.5 pA line on the summing node
      - gain bench, drift_uv_per_us
-     - shown: -230 uV/us at tt and -745 uV/us at ff_hot, which is 9 to 30 pA against 0.5 pA; listed in signoff/pending
+     - shown: -230 uV/us at tt and -745 uV/us at ff_hot, which is 9 to 30 pA against 0.5 pA; mended, see R15 in section 3
    * - 73 dB from one folded cascode at 1.08 V and 125 C
      - gain bench, open_loop_gain_db
-     - shown: 73.6 dB at tt but 63.6 dB at ss_hot, which leaves gain64 at 4.52 %; listed in signoff/pending
+     - shown: 73.6 dB at tt but 63.6 dB at ss_hot, which leaves gain64 at 4.52 %; mended, see R13 in section 3
    * - pixel_sf 1/f noise at small W x L
      - noise bench, pixel_uv
-     - not shown: 20 uV at tt, 25 uV at ss_hot, inside its 35 uV budget; the noise row misses for another reason (VREF, 230 uV)
+     - not shown: 20 uV at tt, 25 uV at ss_hot, inside its 35 uV budget; it is the largest device once VREF is held (18.8 uV at tt in the run of section 4)
    * - level-shifter contention at ss_cold with VDDH at 3.6 V
      - seq_smoke bench, ls_cold_flips and ls_high_fall_ns
      - not shown: the shifter flips at ss_cold with VDDH at 3.6 V down to VDD 0.85 V (fall 0.88 ns); run outside CI by signoff sim of seq_smoke
@@ -127,9 +127,9 @@ checked against the built chain.
    * - C2
      - An eclipse clamp on COL cannot act before the amplifier saturates at gain 64, so an
        overflowing pixel still reads black.
-     - held; not built yet. The clamp moves to the col_amp output, slightly above VOREF,
-       enabled in the reset phase. It is listed in signoff/pending with this rule.
-     - overflow case of the line bench, to come with the clamp
+     - held; fixed after this run. The clamp sits on the col_amp output, about 0.28 V above
+       VOREF, enabled in the reset phase.
+     - overflow case of the line bench; see section 3
    * - C3
      - The line time is a count of sequencer cycles, so it passes when the result is wrong or
        the ADC load has not settled.
@@ -138,11 +138,129 @@ checked against the built chain.
        prints why and no time. An order-4 line runs beside the two modes.
      - line bench, time_o8g64_us and time_o2g16_us: 27.16 us and 6.10 us at tt, and complete lines at every corner (order-2 gain-16 CMS error at most 1.27 mV)
 
-3. Run
+3. Review of the first chain
+============================
+
+The first chain was read again as at a design review, with its schematic netlists, benches,
+waveforms and a whole CI run. The table below holds each finding, the fix that went into the
+design or the benches, and the figure of the CI run named in section 4. col_amp is simulated
+from its extracted layout in that run, every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R11
+     - Noise of 233 uV at tt against 60 uV: VREF drives the OTA's non-inverting gate with a
+       noise gain of 65, and a VREF shared by a row would make row noise.
+     - high
+     - VREF is sampled onto 68 unit capacitors in col_amp with autozero and held for the
+       line, so its noise and kT/C are one constant that reset minus signal removes.
+     - noise bench, input_uv: 38.97 uV at tt, 33.4 to 47.1 uV over the corners (worst
+       ss_hot); bias_tree_uv 2.8 uV at tt. The noise bench prints each block and the five
+       largest devices. The 30 uV stretch row is missed (best 33.4 uV at ff_cold).
+   * - R12
+     - With VREF held, the column-source bias still gives 54.6 uV.
+     - high
+     - the column source's gate is held on 1 pF from the autozero release to the end of the
+       line, with a half-size dummy; it tracks while idle and in autozero (BUSY port)
+     - noise bench: bias_tree_uv 2.8 uV at tt (was 54.6 uV); the column source's own device
+       gives 14.4 uV
+   * - R13
+     - gain64 of 4.52 % at ss_hot, with the fold sinks, the top mirror and the booster input
+       out of saturation and 63.6 dB open loop.
+     - high
+     - wider cascodes (MC1/MC2 30 um, MPC1/MPC2 45 um) for a low VGS, a 12 um top mirror,
+       wider level shifts and booster pair; the gain bench prints the open-loop gain at 0.40,
+       0.53 and 0.66 V and the margin of every fold, cascode, mirror and booster device
+     - gain bench, error64_pct: 1.56 % at tt, worst 2.55 % (ff_hot); open-loop gain 70.0 dB
+       at ss_hot; autozero margin to the floor 19.4 mV at ff_hot, 60 to 124 mV elsewhere.
+       signoff/col_amp.toml judges the same row on the extracted col_amp alone: 1.36 to
+       2.55 %
+   * - R14
+     - settle16 of 415.5 ns at ff_hot: the input step kicks VREF, and a slower gain-64
+       component hides behind it.
+     - medium
+     - the held VREF of R11
+     - settle bench, time16_ns: 258 ns at tt, 272 ns at ff_hot, worst 351 ns (ss_hot);
+       time64_ns worst 1295 ns (ss_hot)
+   * - R15
+     - Gate current of the thin-oxide pair: 9 to 28 pA on the summing node against 0.5 pA.
+     - medium
+     - the held VREF sits on a capacitor equal to the summing node's, so both gates droop
+       alike, and autozero is a T-switch whose summing-node half sees no voltage while
+       amplifying
+     - gain bench, summing_node_current_pa: 0.15 pA at tt, 0.05 to 0.49 pA over the corners
+       (worst ff_hot)
+   * - R16
+     - Mismatch sample 3 gives no value, and a floor search that finds nothing prints 0.
+     - medium
+     - the open-loop copy runs in its own ngspice, the floor search steps down from 0.53 V
+       from one operating point to the next, and a search that finds no floor fails
+     - gain16_mismatch and gain64_mismatch: all ten samples give a value, at most 0.61 % and
+       1.88 %
+   * - R17
+     - Only the main loop's phase margin is shown.
+     - medium
+     - every loop is broken in a copy of its cell and printed under phase_margin_deg: the main
+       loop in six states, both boosters in six states, the VOREF and VCM followers and four
+       bias legs; the boosters got compensation capacitors, and a row of the project's own
+       requires each booster to cross over above the main loop
+     - stability bench: 29 loops at each corner, worst 64.7 deg (nMOS booster, autozero with
+       the heavy load, ff_cold); booster_speed worst 1.09 (ff_hot). The clamp loop is shown by
+       its ringing, 0.05 mV at worst (row clamp_steady)
+   * - R18
+     - A sequencer that holds slot 3 twice passes, and a table slip is caught by only 0.37 mV.
+     - high
+     - the expected result comes from the deck's levels (cms) or the amplifier output (line)
+       at the holds the plan names, the holds are only counted, and the staircase moves the
+       result by at least 4.375 mV for any one-sample slip
+     - cms bench, error_mv: 0.084 mV at tt, worst 0.85 mV (ff_cold); line bench function
+       worst 0.97 mV (ff_cold); a planted table slip reads 4.56 mV at tt (run by hand, listed
+       with the logic fault in signoff/pending)
+   * - R19
+     - signoff refuses a good cms error of 0.050 mV as one that lacks its unit's prefix.
+     - medium
+     - as_printed lists error_mv and error_o8g64_mv
+     - cms bench at tt and ff_passives_wcs: 0.084 mV and 0.002 mV accepted
+   * - R20
+     - 7 of 11 one-line changes of the measurement code pass the tests.
+     - medium
+     - a test with a known answer for each, error paths of the readers, and a table cell of inf
+       failing as nan does
+     - tests/: 39 hand mutations of the measurement code, each caught; 210 unit tests pass
+
+Two further cases from R7 and from the reading of the line bench are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by, figure
+   * - A pixel that overflows during the reset samples reads black (R7, C2).
+     - out_clamp on the amplifier output, about 0.28 V above VOREF, enabled by the sequencer
+       from the first reset slot to one cycle after the last reset sample
+     - line bench overflow case, row overflow (at least 100 mV): 329 mV at ss_hot, 508 mV at
+       tt, up to 694 mV (ff_cold), at both gains; without the clamp the same pixel read
+       -0.4 mV at gain 64 and 67 mV at gain 16
+   * - A line whose amplifier output sits at its floor reads as a perfect dark line, because
+       the expected result is taken from that output.
+     - a sample below 0.20 V or within 0.15 V of VDD fails the line
+     - tests/test_line.tcl cases line-dead-amplifier and line-railed-amplifier
+
+4. Run
 ======
 
-The figures above come from the CI run (.ci/run on a clean clone, eight cores) of commit
-5bf9888, which simulated the schematic netlists. The README's results table comes from the same
-run. The level-shifter crossing case was run outside CI, by `signoff sim` of the seq_smoke bench
-at tt and ss_cold.
-
+The figures of section 3 come from the CI run (.ci/run on a clean clone with an empty HOME,
+eight cores) of commit 39c4458, which simulated col_amp from its extracted layout and the other
+blocks from their schematics. It passed 212 checks with none failed, took 26.9 minutes, and
+ended SIGNOFF PASS for signoff/col_amp.toml and SIGNOFF OPEN for signoff/divshare.toml. The
+figures of sections 1 and 2 come from the CI run of commit 5bf9888, on the schematic netlists
+before that work. The crossing runs are in the crossing document.

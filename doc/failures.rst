@@ -351,3 +351,19 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        next to the cut bias tree
      - one ngspice a case, and the heavy case holds the amplifier at gain 16 with the 4 Cu
        that autozero hangs on VOREF as a bench capacitor
+
+9. CI time
+==========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - line bench runs of 5.5 to 6.9 minutes a corner in a whole CI run
+     - four ngspice a line bench, two of them overflow decks with a normal line each, on a
+       machine that signoff already loads with four jobs
+     - one overflow deck with one overflowing line at each gain; the normal reading with the
+       clamp in place is shown by the other lines of the bench
