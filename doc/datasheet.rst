@@ -167,14 +167,32 @@ and the output node.
 5. Performance
 ==============
 
-The plot below shows one order-8 gain-64 line at tt from the schematic netlists, taken from the
-CI run on commit 5bf9888 by `make plots`. The amplifier output steps through the staircase of
-the reset and signal samples, dips as each holder connects, and the network output falls from
-VCM to VCM + D at the subtraction.
+The plot below shows one order-8 gain-64 line at tt, taken from the CI run on commit 2515a13 by
+`make plots`, with col_amp from its extracted layout and the other blocks from their
+schematics. The amplifier output steps through the staircase of the reset and signal samples,
+dips as each holder connects, and the network output falls from VCM to VCM + D at the
+subtraction.
 
 .. image:: line_o8g64_tt.png
 
-The figures are in the README's results table, which names the run that made them. All come
-from the schematic netlists with estimated wire loads; no block is drawn yet. The noise figure
-is an estimate from .noise of the amplify phase weighted by the CMS transfer function, plus
-the kT/C of sampling, sharing, the output reset and the ADC load.
+The figures are in the README's results tables, which name the run that made them and the
+netlist of each row. The noise figure is an estimate from .noise of the amplify phase weighted
+by the CMS transfer function, plus the kT/C of sampling, sharing, the output reset and the ADC
+load. In that estimate the held reference and the held column-source gate sit on noiseless
+bench paths at their transient levels. At tt the pixel follower gives 20 uV, the amplifier 30
+uV, the column source 14 uV and the bias tree 3 uV, in quadrature 39 uV. On the extracted
+col_amp each finger of a device is a device of its own, so the five largest devices that the
+bench names split the input pair into its fingers.
+
+6. Layout
+=========
+
+col_amp is drawn by layout/col_amp.tcl with the kit's Magic device generators and signs off in
+signoff/col_amp.toml with zero DRC errors and an LVS match. It takes 33,880 um^2. Cin and the
+four feedback units form one common-centroid array of 4 x 17 units inside a ring of dummies
+on VSS, and the summing node is one TopMetal1 sheet over the active units. The input pair, the
+fold sinks and the top mirror are drawn as halves in ABBA order, and each gain booster sits
+beside the cascode it drives, with its compensation capacitor under it. The held reference's
+68 units and the autozero capacitor's 32 units are plain arrays.
+
+.. image:: col_amp_layout.png

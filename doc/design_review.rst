@@ -247,7 +247,7 @@ Two further cases from R7 and from the reading of the line bench are covered as 
    * - A pixel that overflows during the reset samples reads black (R7, C2).
      - out_clamp on the amplifier output, about 0.28 V above VOREF, enabled by the sequencer
        from the first reset slot to one cycle after the last reset sample
-     - line bench overflow case, row overflow (at least 100 mV): 329 mV at ss_hot, 508 mV at
+     - line bench overflow case, row overflow (at least 100 mV): 330 mV at ss_hot, 508 mV at
        tt, up to 694 mV (ff_cold), at both gains; without the clamp the same pixel read
        -0.4 mV at gain 64 and 67 mV at gain 16
    * - A line whose amplifier output sits at its floor reads as a perfect dark line, because
@@ -259,8 +259,9 @@ Two further cases from R7 and from the reading of the line bench are covered as 
 ======
 
 The figures of section 3 come from the CI run (.ci/run on a clean clone with an empty HOME,
-eight cores) of commit 39c4458, which simulated col_amp from its extracted layout and the other
-blocks from their schematics. It passed 212 checks with none failed, took 26.9 minutes, and
+eight cores) of commit 2515a13, which simulated col_amp from its extracted layout and the other
+blocks from their schematics. It passed 212 checks with none failed, took 24.8 minutes (the
+longest bench run, the line bench at ss_cold, 4.8 minutes), and
 ended SIGNOFF PASS for signoff/col_amp.toml and SIGNOFF OPEN for signoff/divshare.toml. The
 figures of sections 1 and 2 come from the CI run of commit 5bf9888, on the schematic netlists
 before that work. The crossing runs are in the crossing document.

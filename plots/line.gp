@@ -5,7 +5,7 @@
 
 set terminal pngcairo size 900,420 font ",10" noenhanced
 set output output
-set title sprintf("Order-8 gain-64 line at tt, schematic (%s)", run)
+set title sprintf("Order-8 gain-64 line at tt, col_amp extracted (%s)", run)
 set xlabel "time (us)"
 set ylabel "voltage (V)"
 set key top left

@@ -23,10 +23,15 @@ proc results::rows {path} {
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
         set found [rows $included]
     }
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+    # tables open at the start of a line; a quoted [[spec]] in a text is none
+    set tables [regexp -all -inline -indices -line {^\[\[\w+\]\]} $text]
+    foreach block $tables {
+        if {[string range $text {*}$block] ne "\[\[spec\]\]"} {
+            continue
+        }
         set start [lindex $block 1]
-        set next [string first "\[\[" $text $start]
-        set body [string range $text $start [expr {$next < 0 ? "end" : $next - 1}]]
+        set next [lindex [lmap table $tables {expr {[lindex $table 0] > $start ? [lindex $table 0] : [continue]}}] 0]
+        set body [string range $text $start [expr {$next eq "" ? "end" : $next - 1}]]
         if {![regexp -line {^about\s*=\s*"([^"]+)"} $body -> about]
                 || ![regexp -line {^figure\s*=\s*"([^"]+)"} $body -> figure]} {
             error "$path: a \[\[spec\]\] row without about or figure"
@@ -56,7 +61,9 @@ proc results::table {config path all_extracted} {
             error "$path: row '$about' is in no \[\[spec\]\] of $config"
         }
         set bench [lindex [split [dict get $rows $about] .] 0]
-        if {$all_extracted} {
+        if {[string trim [lindex [split $line |] 3]] eq ""} {
+            set netlist "not run"
+        } elseif {$all_extracted} {
             set netlist "col_amp extracted"
         } elseif {$bench in $extracted_benches} {
             set netlist "col_amp extracted, other blocks schematic"

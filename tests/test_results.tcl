@@ -20,6 +20,11 @@ test results-netlist {a gain row reads the extracted col_amp, a cms row the sche
         [string match {*| 0.9 | mV |*| schematic |} [lindex $lines 3]]
 } -result {1 1}
 
+test results-not-run {a row with no figure reads not run} -body {
+    set path [makeFile "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n| staircase error | at most 2 |  | mV |  |  |  | not measured |" empty_row.md]
+    string match {*| not run |} [lindex [split [results::table $cases/results_config.toml $path 0] "\n"] 2]
+} -result 1
+
 test results-drawn {the drawn configuration labels every row extracted} -body {
     set lines [split [results::table $cases/results_config.toml $cases/results_table.md 1] "\n"]
     string match {*| col_amp extracted |} [lindex $lines 3]
