@@ -43,6 +43,12 @@ proc line::holds {table level from to} {
     return [lsort -real $found]
 }
 
+# Amplifier output ahead of each instant, the levels that the holders take
+proc line::levels {table times} {
+    variable lead
+    lmap time $times {measure::at $table v(xdut.aout) [expr {$time - $lead}]}
+}
+
 # Figures of one line between its busy edges. The expected result takes the
 # amplifier output ahead of the holds that the plan names; the network's own
 # holds are only counted, because their instants say nothing of the slot
@@ -60,14 +66,8 @@ proc line::one {table label order start strobe level planned} {
     if {[lindex $planned 0] <= $start || [lindex $planned end] >= $strobe} {
         error "$label: the planned holds do not lie between the line's start and strobe"
     }
-    set reset {}
-    set signal {}
-    foreach time [lrange $planned 0 $order-1] {
-        lappend reset [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
-    }
-    foreach time [lrange $planned $order end] {
-        lappend signal [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
-    }
+    set reset [levels $table [lrange $planned 0 $order-1]]
+    set signal [levels $table [lrange $planned $order end]]
     set low $line::floor
     set high [expr {$line::vdd - $line::ceiling}]
     foreach value [concat $reset $signal] {

@@ -2,31 +2,18 @@
 # overflow.tcl: overflow-case figures from the line bench waveforms
 # =============================================================================
 
-namespace eval overflow {
-    # Levels are read this long before a switch gate crosses half its swing,
-    # as in the line figures.
-    variable lead 10e-9
-}
+namespace eval overflow {}
 
-# The sampling instants are line::holds, so line.tcl is sourced first.
-
-# Held levels, CMS result and expected result of one line
+# Held levels, CMS result and expected result of one line. The instants and
+# levels come from line.tcl, which is sourced first.
 proc overflow::one {table label kind order start strobe level} {
-    variable lead
-
     set holds [line::holds $table $level $start $strobe]
     if {[llength $holds] != 2 * $order} {
         error "$label: [llength $holds] sampling instants, not [expr {2 * $order}]"
     }
-    set reset {}
-    set signal {}
-    foreach time [lrange $holds 0 $order-1] {
-        lappend reset [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
-    }
-    foreach time [lrange $holds $order end] {
-        lappend signal [measure::at $table v(xdut.aout) [expr {$time - $lead}]]
-    }
-    set read [expr {$strobe - $lead}]
+    set reset [line::levels $table [lrange $holds 0 $order-1]]
+    set signal [line::levels $table [lrange $holds $order end]]
+    set read [expr {$strobe - $line::lead}]
     set result [expr {[measure::at $table v(xdut.x) $read] - [measure::at $table v(xdut.vcm) $read]}]
     set expected [measure::cms_expected $reset $signal]
     set highest -Inf
