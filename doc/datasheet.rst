@@ -20,8 +20,8 @@ with autozero, onto 68 unit capacitors, as many as the summing node carries. The
 noise and kT/C are then one constant over the line, which the subtraction removes, and the
 gate current of the two thin-oxide gates droops both alike. The column source's gate is held
 in the same way from the autozero release to the end of the line, so the bias tree's noise
-does not reach the column either. In the reset phase a clamp limits the amplifier output about
-0.28 V above VOREF, so that a pixel that overflows during the reset samples reads as a large
+does not reach the column either. In the reset phase a clamp limits the amplifier output 0.26 to
+0.30 V above VOREF (clamp bench, CI run of commit dd312dc, schematic), so that a pixel that overflows during the reset samples reads as a large
 signal and not black.
 
 The result at the network output is VCM + D, where D is the reset mean minus the signal mean of
@@ -156,7 +156,8 @@ idle, so the output node does not float at power-up. After a line the subtractio
 closed until the next line, and the output reset closes two cycles into that line.
 
 The first line after power-up charges the holders from 0 V. The line bench prints its error
-apart (error_first_o2g16_mv, 0.32 mV at tt).
+apart (error_first_o2g16_mv, 0.28 mV at tt in the CI run of commit dd312dc, with col_amp
+extracted and the other blocks schematic).
 
 In a slot the track switch and one holder switch close at cycle 0. The holder opens at cycle
 56 (gain 64) or 13 (gain 16), which is the sampling instant, and the track switch one cycle

@@ -110,6 +110,25 @@ proc line::one {table label order start strobe level planned} {
         headroom $headroom reset $reset signal $signal]
 }
 
+# Start and strobe of each named line, and the gate level of the bus
+# switches: half of VDDH
+proc line::spans {table labels} {
+    set level [expr {0.5 * [measure::at $table v(vddh) [lindex [dict get $table [dict get $table _scale]] end]]}]
+    set starts [measure::edges $table v(busy) 0.5 rise]
+    set ends [measure::edges $table v(sample) 0.5 fall]
+    if {[llength $starts] != [llength $labels] || [llength $ends] != [llength $labels]} {
+        error "[llength $starts] line starts and [llength $ends] strobes, not [llength $labels] of each"
+    }
+    set spans {}
+    foreach label $labels start $starts strobe $ends {
+        if {$strobe <= $start} {
+            error "$label: strobe at $strobe before the line starts at $start"
+        }
+        lappend spans [list $start $strobe]
+    }
+    return [list $level $spans]
+}
+
 # params are the deck's parameters; zero in the decks is the edge after the
 # one that takes start
 proc line::analyse {table params {modes {}}} {
@@ -117,18 +136,11 @@ proc line::analyse {table params {modes {}}} {
         set modes $line::modes
     }
     set cycle [measure::param $params cycle]
-    set level [expr {0.5 * [measure::at $table v(vddh) [lindex [dict get $table [dict get $table _scale]] end]]}]
-    set starts [measure::edges $table v(busy) 0.5 rise]
-    set ends [measure::edges $table v(sample) 0.5 fall]
-    if {[llength $starts] != [llength $modes] || [llength $ends] != [llength $modes]} {
-        error "[llength $starts] line starts and [llength $ends] strobes, not [llength $modes] of each"
-    }
+    lassign [spans $table [lmap mode $modes {lindex $mode 0}]] level spans
     set results {}
-    foreach mode $modes start $starts strobe $ends {
+    foreach mode $modes span $spans {
         lassign $mode label order gain zero
-        if {$strobe <= $start} {
-            error "$label: strobe at $strobe before the line starts at $start"
-        }
+        lassign $span start strobe
         set first [expr {[measure::param $params $zero] - $cycle}]
         set planned [measure::hold_instants $first $cycle $gain $order]
         lappend results [one $table $label $order $start $strobe $level $planned]

@@ -30,20 +30,13 @@ proc overflow::analyse {table modes} {
     if {[llength $modes] == 0} {
         error "no lines named"
     }
-    set level [expr {0.5 * [measure::at $table v(vddh) [lindex [dict get $table [dict get $table _scale]] end]]}]
-    set starts [measure::edges $table v(busy) 0.5 rise]
-    set ends [measure::edges $table v(sample) 0.5 fall]
-    if {[llength $starts] != [llength $modes] || [llength $ends] != [llength $modes]} {
-        error "[llength $starts] line starts and [llength $ends] strobes, not [llength $modes] of each"
-    }
+    lassign [line::spans $table [lmap mode $modes {lindex $mode 0}]] level spans
     set results {}
-    foreach mode $modes start $starts strobe $ends {
+    foreach mode $modes span $spans {
         lassign $mode label kind order
+        lassign $span start strobe
         if {$kind ni {first normal overflow}} {
             error "$label: line kind '$kind' is not first, normal or overflow"
-        }
-        if {$strobe <= $start} {
-            error "$label: strobe at $strobe before the line starts at $start"
         }
         lappend results [one $table $label $kind $order $start $strobe $level]
     }

@@ -84,8 +84,9 @@ doc/crossings.rst.
 
 The main job runs the line bench at a corner: one order-8 gain-64 line of the whole chain from
 power-up, and beside it, from a second power-up, three gain-16 lines (order 2, order 2, order 4),
-of which the first only charges the holders. It prints the chain's figures beside the rows of
-the specification, labelled schematic.
+of which the first only charges the holders, and from a third power-up an overflowing pixel at
+gain 64 and at gain 16. It prints the chain's figures beside the rows of the specification,
+labelled with their netlists: col_amp extracted, every other block schematic.
 
 ```
 make line CORNER=tt
