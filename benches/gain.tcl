@@ -18,7 +18,6 @@ set extra {}
 set channel [open $env(SIGNOFF_NETLIST) r]
 set netlist [read $channel]
 close $channel
-set amplifier ""
 if {![regexp -nocase -line {^\s*\.subckt\s+bias_tree\s} $netlist]} {
     lappend extra ".include [file join $root build netlist bias_tree.spice]"
 }
@@ -29,24 +28,9 @@ foreach {part names} $parts {
     dict set sources $part [file join $root benches $part.sp]
 }
 
-# An extracted netlist renumbers the devices, so the @n.xamp.x<device> probes
-# of the operating-point table have nothing to read there: drop the table.
-regexp -nocase {\n\s*\.subckt\s+col_amp\s.*?\n\s*\.ends} "\n$netlist" amplifier
-if {![regexp -nocase -line {^\s*xm2\s} $amplifier]} {
-    puts "gain bench: extracted netlist, the open-loop operating-point table is left out"
-    set channel [open [dict get $sources gain_open] r]
-    set text [read $channel]
-    close $channel
-    regsub {\n\* Operating point at.*?\n(\* top of the output range)} $text "\n\\1" text
-    regsub -all -line {^echo "(pair_gm_us|worst_margin_mv) = .*$\n} $text {} text
-    file mkdir [file join $folder gain_open]
-    set trimmed [file join $folder gain_open gain_open_extracted.sp]
-    set channel [open $trimmed w]
-    puts -nonewline $channel $text
-    close $channel
-    dict set sources gain_open $trimmed
-    dict set parts gain_open {floor_v open_loop_gain_db open_loop_gain_066_db}
-}
+lassign [bench::open_loop_source $netlist [file join $folder gain_open]] source names
+dict set sources gain_open $source
+dict set parts gain_open $names
 
 set decks {}
 foreach {part names} $parts {

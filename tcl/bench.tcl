@@ -81,3 +81,43 @@ proc bench::run {decks} {
     }
     return $logs
 }
+
+# Text of one subcircuit of a netlist, from its .subckt card to its .ends
+proc bench::subckt {netlist name} {
+    set lines [split $netlist "\n"]
+    set first [lsearch -regexp -nocase $lines "^\\s*\\.subckt\\s+$name\\s"]
+    if {$first < 0} {
+        error "the netlist has no subcircuit $name"
+    }
+    set last [lsearch -start $first -regexp -nocase $lines {^\s*\.ends}]
+    if {$last < 0} {
+        error "subcircuit $name has no .ends"
+    }
+    return [join [lrange $lines $first $last] "\n"]
+}
+
+# The open-loop deck of col_amp, its operating-point table dropped for an
+# extracted netlist, where the @n.xamp.x<device> probes have nothing to read
+# because extraction renumbers the devices. Returns the deck's source and the
+# figures it prints.
+proc bench::open_loop_source {netlist folder} {
+    variable root
+    set source [file join $root benches gain_open.sp]
+    set names {floor_v open_loop_gain_db open_loop_gain_066_db pair_gm_us worst_margin_mv}
+    set amplifier [subckt $netlist col_amp]
+    if {[regexp -nocase -line {^\s*xm2\s} $amplifier]} {
+        return [list $source $names]
+    }
+    puts "extracted netlist: the open-loop operating-point table is left out"
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    regsub {\n\* Operating point at.*?\n(\* top of the output range)} $text "\n\\1" text
+    regsub -all -line {^echo "(pair_gm_us|worst_margin_mv) = .*$\n} $text {} text
+    file mkdir $folder
+    set trimmed [file join $folder gain_open_extracted.sp]
+    set channel [open $trimmed w]
+    puts -nonewline $channel $text
+    close $channel
+    return [list $trimmed {floor_v open_loop_gain_db open_loop_gain_066_db}]
+}

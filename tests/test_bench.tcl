@@ -45,4 +45,23 @@ test expand-missing {a missing include fails} -body {
     bench::expand [file join $folder outer.sp]
 } -returnCodes error -match glob -result {couldn't open*}
 
+set two_cells ".subckt col_amp VDD VSS IN OUT\nX0 VSS VBN fl VSS sg13_lv_nmos w=4.8u l=1u\n.ends col_amp\n.subckt pixel_sf FD COL SEL VDDH VSS\nXM2 src SEL COL VDDH sg13_hv_pmos w=1u l=0.45u\n.ends pixel_sf"
+
+test subckt-first {a subcircuit ends at its own .ends, not a later one} -body {
+    set text [bench::subckt $two_cells col_amp]
+    list [llength [split $text "\n"]] [regexp -nocase -line {^\s*xm2\s} $text]
+} -result {3 0}
+
+test subckt-second {the later subcircuit is found whole} -body {
+    regexp -nocase -line {^\s*xm2\s} [bench::subckt $two_cells pixel_sf]
+} -result 1
+
+test subckt-missing {a subcircuit that is not there fails} -body {
+    bench::subckt $two_cells out_buffer
+} -returnCodes error -match glob -result {*no subcircuit out_buffer*}
+
+test subckt-unended {a subcircuit without .ends fails} -body {
+    bench::subckt ".subckt col_amp A B\nX0 A B cap" col_amp
+} -returnCodes error -match glob -result {*no .ends*}
+
 cleanupTests
