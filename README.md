@@ -113,6 +113,8 @@ The project needs these tools on the machine.
 | xschem | netlists of the leaf cells |
 | Magic with the kit's device generators | the col_amp layout (`make layout`) |
 | Icarus Verilog | the sequencer for d_cosim |
+| OpenROAD flow scripts ($FLOW_HOME) with OpenROAD | the sequencer's layout and timing (`make flow`) |
+| Yosys with its built-in read_slang | synthesis of the sequencer in the flow |
 | tclsh 8.6 with tcllib | measurement, tests and the main command |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture (`make layout-png`) |
 | gnuplot | the line plot (`make plots`), outside CI |
@@ -126,6 +128,7 @@ The project needs these tools on the machine.
 | layout/ | the Magic Tcl script that draws col_amp, and its picture's generator |
 | spice/ | hand-written levels: divshare (top), cms_path (network and level shifters), sequencer (d_cosim harness) |
 | rtl/ | cms_sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's flow settings, constraints and the script that runs and times it |
 | benches/ | ngspice decks and Tcl command benches |
 | tcl/ | measurement code, the main command and the README table generator |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
