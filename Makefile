@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer out_clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout layout-png test line plots crossings clean
+.PHONY: all netlists rtl layout layout-png test line seq plots crossings clean
 
 all: netlists rtl layout
 
@@ -89,6 +89,14 @@ rtl: build/rtl/cms_sequencer.vvp
 build/rtl/cms_sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s cms_sequencer_cosim -o $@ $(RTL)
+
+# -----------------------------------------------------------------------------
+# Sequencer bench and reset test in Icarus, as the seq bench runs them
+# -----------------------------------------------------------------------------
+
+seq:
+	@mkdir -p build/seq
+	SIGNOFF_DIR=$(CURDIR)/build/seq tclsh benches/seq.tcl
 
 # -----------------------------------------------------------------------------
 # Plot of the last sign-off run's order-8 line at tt (needs gnuplot)
