@@ -152,8 +152,9 @@ the two modes that the specification names. Order 4 uses the same windows with f
      - 305 cycles, 6.10 us
 
 From reset until the first subtraction, the output reset stays closed while the sequencer is
-idle, so the output node does not float at power-up. After a line the subtraction switch stays
-closed until the next line, and the output reset closes two cycles into that line.
+idle, so the output node does not float at power-up. The output reset opens as the subtraction
+window starts, and the subtraction switch closes two cycles later. After a line the subtraction
+switch stays closed until the next line, and the output reset closes two cycles into that line.
 
 The first line after power-up charges the holders from 0 V. The line bench prints its error
 apart (error_first_o2g16_mv, 0.28 mV at tt in the CI run of commit dd312dc, with col_amp
@@ -161,8 +162,9 @@ extracted and the other blocks schematic).
 
 In a slot the track switch and one holder switch close at cycle 0. The holder opens at cycle
 56 (gain 64) or 13 (gain 16), which is the sampling instant, and the track switch one cycle
-later. Up to three share pulses of two cycles follow, each with a gap of one cycle before and
-after it. The reset mean ends on C1 and the signal mean on C5, which sits between its bus node
+later. Up to three share pulses of two cycles follow. The first starts three cycles after the
+holder opens, and each pulse ends one cycle before the next pulse or the next slot starts. The
+reset mean ends on C1 and the signal mean on C5, which sits between its bus node
 and the output node.
 
 5. Performance

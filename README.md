@@ -76,7 +76,8 @@ from its schematic; the last column says which netlist col_amp came from. Every 
 that is built is met at every corner. The noise figure is an estimate from .noise weighted by
 the CMS transfer function, and the stretch row at 30 uV is missed, at best 33.4 uV (ff_cold).
 The six rows that read not run belong to the real-number model, the sequencer's own bench and
-its OpenROAD flow, which are not built yet. They are listed with their reasons in
+its OpenROAD flow. The sequencer's bench and reset test were built after that run, and the
+model agreement and the flow are not built yet; they are listed with their reasons in
 signoff/pending, which CI prints. The crossing corners, run outside CI, are recorded in
 doc/crossings.rst.
 
@@ -112,7 +113,7 @@ The project needs these tools on the machine.
 | ngspice 45 with d_cosim (ivlng) | every bench, with the sequencer co-simulated in Icarus |
 | xschem | netlists of the leaf cells |
 | Magic with the kit's device generators | the col_amp layout (`make layout`) |
-| Icarus Verilog | the sequencer for d_cosim |
+| Icarus Verilog | the sequencer for d_cosim, its testbench and reset test |
 | tclsh 8.6 with tcllib | measurement, tests and the main command |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture (`make layout-png`) |
 | gnuplot | the line plot (`make plots`), outside CI |
@@ -125,8 +126,8 @@ The project needs these tools on the machine.
 | xschem/ | leaf cells: pixel_sf, col_source, col_amp, bias_tree, cms_net, level_shifter, out_buffer, out_clamp |
 | layout/ | the Magic Tcl script that draws col_amp, and its picture's generator |
 | spice/ | hand-written levels: divshare (top), cms_path (network and level shifters), sequencer (d_cosim harness) |
-| rtl/ | cms_sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks and Tcl command benches |
+| rtl/ | cms_sequencer and its d_cosim wrapper, and in rtl/model/ the real-number model of the CMS network |
+| benches/ | ngspice decks, Tcl command benches, and the sequencer's Icarus testbench and reset test (seq_tb.sv, seq_reset_tb.sv) |
 | tcl/ | measurement code, the main command and the README table generator |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | configurations (the chain, and the drawn col_amp alone), the copies of the locked limits, and the pending list |
