@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer out_clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout layout-png test line plots crossings flow clean
+.PHONY: all netlists rtl layout layout-png test line seq plots crossings flow clean
 
 all: netlists rtl layout
 
@@ -96,6 +96,14 @@ build/rtl/cms_sequencer.vvp: $(RTL)
 
 flow:
 	tclsh flow/flow.tcl
+
+# -----------------------------------------------------------------------------
+# Sequencer bench and reset test in Icarus, as the seq bench runs them
+# -----------------------------------------------------------------------------
+
+seq:
+	@mkdir -p build/seq
+	SIGNOFF_DIR=$(CURDIR)/build/seq tclsh benches/seq.tcl
 
 # -----------------------------------------------------------------------------
 # Plot of the last sign-off run's order-8 line at tt (needs gnuplot)
