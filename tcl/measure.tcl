@@ -413,9 +413,18 @@ proc measure::nonlinearity {xs ys} {
 # CMS noise weighting
 # -----------------------------------------------------------------------------
 
+# Orders the weighting takes: 1 is plain CDS, the others the network's
+proc measure::cms_order {order} {
+    if {$order ni {1 2 4 8}} {
+        error "CMS order $order is not 1, 2, 4 or 8"
+    }
+    return $order
+}
+
 # |H(f)|^2 of M reset samples at spacing ts, minus M signal samples starting
 # a gap tg after the last reset sample, each mean weighted 1/M
 proc measure::cms_transfer {frequency order spacing gap} {
+    cms_order $order
     set pi [expr {acos(-1)}]
     set real 0.0
     set imaginary 0.0
@@ -433,6 +442,7 @@ proc measure::cms_transfer {frequency order spacing gap} {
 
 # Mean of |H(f)|^2 over frequency: the sum of the squared weights
 proc measure::cms_mean_square {order} {
+    cms_order $order
     return [expr {2.0 / $order}]
 }
 

@@ -10,6 +10,13 @@ namespace eval noise {
     variable spacing {}
     variable gap     {}
 
+    # the same estimate at the lower orders, at the same spacing and gap
+    variable lower_orders {
+        noise_cds_uv 1
+        noise_o2_uv  2
+        noise_o4_uv  4
+    }
+
     # holder capacitance and the kT/C terms at the network output: both
     # averages (one kT/C each, sampling and sharing together), the output
     # node reset and the ADC sampling load
@@ -153,8 +160,7 @@ proc noise::devices {table} {
 # Weighted rms output of one column. The low and middle bands take the
 # transfer function point by point; above them it swings faster than any
 # sensible grid, so the high band takes its mean over frequency.
-proc noise::weighted {low middle high column} {
-    variable order
+proc noise::weighted {low middle high column order} {
     variable spacing
     variable gap
     set total 0.0
@@ -168,6 +174,8 @@ proc noise::weighted {low middle high column} {
 
 # Input-referred figures in uV rms
 proc noise::referred {low middle high gain kelvin} {
+    variable order
+    variable lower_orders
     variable blocks
     variable capacitance
     variable kt_c_terms
@@ -185,13 +193,19 @@ proc noise::referred {low middle high gain kelvin} {
         }
         set previous [lindex [dict get $table frequency] end]
     }
-    set total [weighted $low $middle $high onoise_spectrum]
+    set total [weighted $low $middle $high onoise_spectrum $order]
     set kt_c [expr {sqrt($kt_c_terms * 1.380649e-23 * $kelvin / $capacitance)}]
 
     set result [dict create]
     dict set result input_uv [expr {1e6 * sqrt($total ** 2 + $kt_c ** 2) / $gain}]
     dict set result transistor_uv [expr {1e6 * $total / $gain}]
     dict set result kt_c_uv [expr {1e6 * $kt_c / $gain}]
+
+    # lower orders and plain CDS, same kT/C terms
+    foreach {name lower} $lower_orders {
+        set rms [weighted $low $middle $high onoise_spectrum $lower]
+        dict set result $name [expr {1e6 * sqrt($rms ** 2 + $kt_c ** 2) / $gain}]
+    }
 
     # contributions by block, in quadrature
     set sums [dict create]
@@ -201,7 +215,7 @@ proc noise::referred {low middle high gain kelvin} {
     dict set sums other_uv 0.0
     set each {}
     foreach device [devices $low] {
-        set power [expr {[weighted $low $middle $high $device] ** 2}]
+        set power [expr {[weighted $low $middle $high $device $order] ** 2}]
         lappend each [list $device [expr {1e6 * sqrt($power) / $gain}]]
         set block other_uv
         foreach {name pattern} $blocks {

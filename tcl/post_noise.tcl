@@ -23,6 +23,8 @@ if {[catch {
 }
 puts [format "noise: an estimate from .noise weighted by the CMS transfer function (order %d, %.3g us spacing, %.3g us gap, its mean above 2 MHz), plus kT/C, referred to the column input" \
     $noise::order [expr {$noise::spacing * 1e6}] [expr {$noise::gap * 1e6}]]
+puts [format "noise: noise_cds_uv, noise_o2_uv and noise_o4_uv are the same estimate from .noise weighted by the CMS transfer function for plain CDS (order 1) and orders 2 and 4, at the same spacing and the same %.3g us gap, with the same kT/C terms" \
+    [expr {$noise::gap * 1e6}]]
 puts "noise: operating point held at the transient levels by bench-only noiseless paths: 1 TOhm at the summing node and the held reference, 10 GOhm at the column source's held gate"
 dict for {name value} $result {
     if {$name ne "devices"} {

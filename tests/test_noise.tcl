@@ -104,8 +104,7 @@ proc pink {name frequencies} {
 
 # |H(f)|^2 of the CMS weighting in closed form: the difference of two means
 # of M samples at spacing s, their starts T = (M - 1) s + gap apart
-proc weight {f} {
-    set order $noise::order
+proc weight {f {order 8}} {
     set s $noise::spacing
     set T [expr {($order - 1) * $s + $noise::gap}]
     set pi [expr {acos(-1)}]
@@ -117,17 +116,17 @@ proc weight {f} {
 # Known answer: the low and middle bands weighted point by point on a grid
 # ten times finer than the tables', the high band at the mean weight 2/M
 # over the exact integral of 1/f
-proc pink_expected {} {
+proc pink_expected {{order 8}} {
     set power 0.0
     foreach {from to count} {1.0 10e3 2000 10e3 2e6 20000} {
         set step [expr {($to - $from) / $count}]
         for {set i 0} {$i < $count} {incr i} {
             set f0 [expr {$from + $i * $step}]
             set f1 [expr {$f0 + $step}]
-            set power [expr {$power + 0.5 * $step * (100e-12 / $f0 * [weight $f0] + 100e-12 / $f1 * [weight $f1])}]
+            set power [expr {$power + 0.5 * $step * (100e-12 / $f0 * [weight $f0 $order] + 100e-12 / $f1 * [weight $f1 $order])}]
         }
     }
-    set power [expr {$power + 2.0 / $noise::order * 100e-12 * log(2e9 / 2e6)}]
+    set power [expr {$power + 2.0 / $order * 100e-12 * log(2e9 / 2e6)}]
     expr {1e6 * sqrt($power) / 64}
 }
 
@@ -143,6 +142,85 @@ test noise-pink-unweighted {left unweighted, the low and middle bands would give
     set unweighted [expr {1e6 * sqrt($low + $high) / 64}]
     format %.2f [expr {$unweighted / [pink_expected]}]
 } -result 1.76
+
+# -----------------------------------------------------------------------------
+# Lower orders and plain CDS
+# -----------------------------------------------------------------------------
+
+test transfer-closed-form {the weighting matches the closed form at every order} -body {
+    set worst 0.0
+    foreach order {1 2 4 8} {
+        foreach f {1e3 37e3 150e3 338e3 1.1e6 7.3e6} {
+            set error [expr {abs([measure::cms_transfer $f $order $noise::spacing $noise::gap] - [weight $f $order])}]
+            set worst [expr {max($worst, $error)}]
+        }
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+# With spacing and gap swapped the first peak would sit at 368 kHz and the
+# null at 735 kHz.
+test transfer-cds-gap {plain CDS peaks at 1/(2 gap) and nulls at 1/gap} -body {
+    list [format %.6f [measure::cms_transfer [expr {0.5 / $noise::gap}] 1 $noise::spacing $noise::gap]] \
+        [format %.6f [measure::cms_transfer [expr {1.0 / $noise::gap}] 1 $noise::spacing $noise::gap]]
+} -result {4.000000 0.000000}
+
+# White density of 1 uV/rtHz from 0 to 20 MHz on a 500 Hz grid, against
+# its plain variance sigma^2
+proc white_ratio {order} {
+    set frequencies {}
+    set densities {}
+    for {set i 0} {$i <= 40000} {incr i} {
+        lappend frequencies [expr {$i * 500.0}]
+        lappend densities 1e-6
+    }
+    set sigma [measure::band_noise $frequencies $densities]
+    set rms [measure::cms_noise $frequencies $densities $order $noise::spacing $noise::gap]
+    expr {($rms / $sigma) ** 2}
+}
+
+test white-cds {plain CDS of white noise gives 2 sigma^2} -body {
+    near [white_ratio 1] 2.0 0.01
+} -result 1
+
+test white-orders {order N gives 2 sigma^2 / N, so each doubling halves the power} -body {
+    lmap order {2 4 8} {near [white_ratio $order] [expr {2.0 / $order}] 0.02}
+} -result {1 1 1}
+
+test mean-square {the high-band mean weight is 2/N at every order} -body {
+    lmap order {1 2 4 8} {measure::cms_mean_square $order}
+} -result {2.0 1.0 0.5 0.25}
+
+test white-referred {the figures at every order against d sqrt(2 B / N), referred by gain 64} -body {
+    set result [noise::referred {*}[bands] 64 300]
+    set kt_c [dict get $result kt_c_uv]
+    lmap {name order} {noise_cds_uv 1 noise_o2_uv 2 noise_o4_uv 4} {
+        set transistor [expr {sqrt([dict get $result $name] ** 2 - $kt_c ** 2)}]
+        near $transistor [expr {1e6 * 5e-6 * sqrt(2.0 / $order * 2e9) / 64}] 0.01
+    }
+} -result {1 1 1}
+
+test white-order-8 {the order-8 figure is the same estimate as before} -body {
+    set result [noise::referred {*}[bands] 64 300]
+    near [dict get $result input_uv] [expr {hypot(1e6 * $::white / 64, [dict get $result kt_c_uv])}] 0.01
+} -result 1
+
+test pink-cds {a 1/f density through plain CDS, every band weighted} -body {
+    set result [noise::referred [pink low.txt [grid 1 10e3 200]] [pink middle.txt [grid 10e3 2e6 1991]] \
+        [pink high.txt [grid 2e6 2e9 2000]] 64 300]
+    set transistor [expr {sqrt([dict get $result noise_cds_uv] ** 2 - [dict get $result kt_c_uv] ** 2)}]
+    near $transistor [pink_expected 1] 0.005
+} -result 1
+
+test order-wrong {an order the network cannot average is rejected} -body {
+    lmap order {0 3 16} {
+        list [catch {measure::cms_transfer 1e3 $order 1e-6 1e-6} message] $message
+    }
+} -result {{1 {CMS order 0 is not 1, 2, 4 or 8}} {1 {CMS order 3 is not 1, 2, 4 or 8}} {1 {CMS order 16 is not 1, 2, 4 or 8}}}
+
+test order-wrong-mean {the high-band mean rejects a wrong order too} -body {
+    measure::cms_mean_square 6
+} -returnCodes error -result {CMS order 6 is not 1, 2, 4 or 8}
 
 set cases [file join $here cases]
 
