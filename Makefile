@@ -91,14 +91,19 @@ build/rtl/cms_sequencer.vvp: $(RTL)
 	iverilog -g2012 -Wall -s cms_sequencer_cosim -o $@ $(RTL)
 
 # -----------------------------------------------------------------------------
-# Plot of the last sign-off run's order-8 line at tt (needs gnuplot)
+# Plots of a whole sign-off run (needs gnuplot)
 # -----------------------------------------------------------------------------
 
-RUN ?= last sign-off run
-LINE_TABLE := build/signoff/divshare/spec/line/tt/line_o8g64.txt
+RUN        ?= last sign-off run
+RUN_DIR    ?= build/signoff/divshare
+PLOT_DIR   := build/plots
+LINE_TABLE := $(RUN_DIR)/spec/line/tt/line_o8g64.txt
 
 plots:
+	tclsh tcl/plot_tables.tcl "$(RUN_DIR)" $(PLOT_DIR)
 	gnuplot -e "table='$(LINE_TABLE)'; run='$(RUN)'; output='doc/line_o8g64_tt.png'" plots/line.gp
+	gnuplot -e "table='$(PLOT_DIR)/gain_noise.txt'; run='$(RUN)'; output='doc/gain_noise.png'" plots/gain_noise.gp
+	gnuplot -e "table='$(PLOT_DIR)/noise_orders.txt'; run='$(RUN)'; output='doc/noise_orders.png'" plots/noise_orders.gp
 
 clean:
 	rm -rf build

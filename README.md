@@ -115,7 +115,7 @@ The project needs these tools on the machine.
 | Icarus Verilog | the sequencer for d_cosim |
 | tclsh 8.6 with tcllib | measurement, tests and the main command |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture (`make layout-png`) |
-| gnuplot | the line plot (`make plots`), outside CI |
+| gnuplot | the plots of a whole sign-off run (`make plots RUN="..." RUN_DIR=...`), outside CI |
 | IHP SG13G2 kit under $PDK_ROOT | devices, models, standard cells, DRC and LVS decks |
 
 ## 4 Files
@@ -127,8 +127,9 @@ The project needs these tools on the machine.
 | spice/ | hand-written levels: divshare (top), cms_path (network and level shifters), sequencer (d_cosim harness) |
 | rtl/ | cms_sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and Tcl command benches |
-| tcl/ | measurement code, the main command and the README table generator |
+| tcl/ | measurement code, the main command, the README table generator and the plot tables |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | configurations (the chain, and the drawn col_amp alone), the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI by `make crossings` |
 | doc/ | datasheet, design review table, design failures, crossing runs, plots |
+| plots/ | gnuplot scripts of the plots, drawn by `make plots` from a whole sign-off run |
