@@ -118,7 +118,7 @@ The project needs these tools on the machine.
 | Yosys with its built-in read_slang | synthesis of the sequencer in the flow |
 | tclsh 8.6 with tcllib | measurement, tests and the main command |
 | KLayout's Python module ($PYTHON_EXE) | the layout picture (`make layout-png`) |
-| gnuplot | the line plot (`make plots`), outside CI |
+| gnuplot | the plots of a whole sign-off run (`make plots RUN="..." RUN_DIR=...`), outside CI |
 | IHP SG13G2 kit under $PDK_ROOT | devices, models, standard cells, DRC and LVS decks |
 
 ## 4 Files
@@ -131,8 +131,9 @@ The project needs these tools on the machine.
 | rtl/ | cms_sequencer and its d_cosim wrapper, and in rtl/model/ the real-number model of the CMS network |
 | flow/ | the sequencer's flow settings, constraints and the script that runs and times it |
 | benches/ | ngspice decks, Tcl command benches, and the sequencer's Icarus testbench and reset test (seq_tb.sv, seq_reset_tb.sv) |
-| tcl/ | measurement code, the main command and the README table generator |
+| tcl/ | measurement code, the main command, the README table generator and the plot tables |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | configurations (the chain, and the drawn col_amp alone), the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI by `make crossings` |
 | doc/ | datasheet, design review table, design failures, crossing runs, plots |
+| plots/ | gnuplot scripts of the plots, drawn by `make plots` from a whole sign-off run |
