@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer out_clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout layout-png test line plots crossings clean
+.PHONY: all netlists rtl layout layout-png test line seq plots crossings flow clean
 
 all: netlists rtl layout
 
@@ -91,14 +91,34 @@ build/rtl/cms_sequencer.vvp: $(RTL)
 	iverilog -g2012 -Wall -s cms_sequencer_cosim -o $@ $(RTL)
 
 # -----------------------------------------------------------------------------
-# Plot of the last sign-off run's order-8 line at tt (needs gnuplot)
+# Sequencer through the OpenROAD flow, into build/flow
 # -----------------------------------------------------------------------------
 
-RUN ?= last sign-off run
-LINE_TABLE := build/signoff/divshare/spec/line/tt/line_o8g64.txt
+flow:
+	tclsh flow/flow.tcl
+
+# -----------------------------------------------------------------------------
+# Sequencer bench and reset test in Icarus, as the seq bench runs them
+# -----------------------------------------------------------------------------
+
+seq:
+	@mkdir -p build/seq
+	SIGNOFF_DIR=$(CURDIR)/build/seq tclsh benches/seq.tcl
+
+# -----------------------------------------------------------------------------
+# Plots of a whole sign-off run (needs gnuplot)
+# -----------------------------------------------------------------------------
+
+RUN        ?= last sign-off run
+RUN_DIR    ?= build/signoff/divshare
+PLOT_DIR   := build/plots
+LINE_TABLE := $(RUN_DIR)/spec/line/tt/line_o8g64.txt
 
 plots:
+	tclsh tcl/plot_tables.tcl "$(RUN_DIR)" $(PLOT_DIR)
 	gnuplot -e "table='$(LINE_TABLE)'; run='$(RUN)'; output='doc/line_o8g64_tt.png'" plots/line.gp
+	gnuplot -e "table='$(PLOT_DIR)/gain_noise.txt'; run='$(RUN)'; output='doc/gain_noise.png'" plots/gain_noise.gp
+	gnuplot -e "table='$(PLOT_DIR)/noise_orders.txt'; run='$(RUN)'; output='doc/noise_orders.png'" plots/noise_orders.gp
 
 clean:
 	rm -rf build
