@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := pixel_sf col_source col_amp bias_tree cms_net level_shifter out_buffer out_clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout layout-png test line seq plots crossings flow clean
+.PHONY: all netlists rtl layout layout-png test line seq model-records plots crossings flow clean
 
 all: netlists rtl layout
 
@@ -104,6 +104,16 @@ flow:
 seq:
 	@mkdir -p build/seq
 	SIGNOFF_DIR=$(CURDIR)/build/seq tclsh benches/seq.tcl
+
+# -----------------------------------------------------------------------------
+# Model records outside CI: linearity over the whole output range at both
+# gains and orders 2, 4 and 8, from a model bench run's parameters
+# -----------------------------------------------------------------------------
+
+MODEL_RUN ?= build/signoff/divshare/spec/model/tt
+
+model-records:
+	tclsh tcl/model_records.tcl "$(MODEL_RUN)" "$(RUN)" doc/model_records.rst
 
 # -----------------------------------------------------------------------------
 # Plots of a whole sign-off run (needs gnuplot)

@@ -34,6 +34,9 @@ module model_tb;
   // ---------------------------------------------------------------------------
 
   logic clk, rst_n, start;
+  logic       pix_rst, pix_tx, az, sample, busy, clamp;
+  logic [8:0] cms;
+  real        col, aout, x, out;
 
   initial begin
     clk = 1'b1;
@@ -52,12 +55,28 @@ module model_tb;
   // Sense node from the transistor run's table (time and volts a line)
   // ---------------------------------------------------------------------------
 
-  real fd, when, level;
+  real fd, when, level, fd_step;
   integer file, count;
   string header;
+  logic stepped;
 
+  // Without a waveform the sense node sits at +fd_level and falls by
+  // +fd_step when the transfer pulse starts.
   initial begin
-    fd = 0.0;
+    fd      = 0.0;
+    fd_step = 0.0;
+    stepped = $value$plusargs("fd_step=%f", fd_step);
+    if (stepped) begin
+      fd = 0.9;
+      void'($value$plusargs("pixel_fd_level=%f", fd));
+    end
+  end
+
+  always @(posedge pix_tx)
+    if (stepped)
+      fd = fd - fd_step;
+
+  initial if (!stepped) begin
     file = $fopen(waveform, "r");
     if (file == 0) begin
       $display("error: cannot read %s", waveform);
@@ -76,9 +95,6 @@ module model_tb;
   // Sequencer and chain
   // ---------------------------------------------------------------------------
 
-  logic       pix_rst, pix_tx, az, sample, busy, clamp;
-  logic [8:0] cms;
-  real        col, aout, x, out;
 
   cms_sequencer sequencer (
     .clk(clk), .rst_n(rst_n), .start(start), .order(order), .gain64(gain64),
