@@ -43,8 +43,9 @@ foreach {part modes} $parts {
         measure::fail "line bench, $part: $message"
     }
 }
-if {[catch {line::power [dict get $logs line_o8g64]} power]} {
-    measure::fail "line bench: $power"
+if {[catch {line::power [dict get $logs line_o8g64]} power]
+        || [catch {line::supply_power [dict get $logs line_o8g64]} supplies]} {
+    measure::fail "line bench: [expr {[info exists supplies] ? $supplies : $power}]"
 }
 line::report $figures
 
@@ -56,3 +57,5 @@ foreach {part modes} $overflow_parts {
     }
 }
 measure::figure power_mw $power
+measure::figure power_vdd_mw [lindex $supplies 0]
+measure::figure power_vddh_mw [lindex $supplies 1]

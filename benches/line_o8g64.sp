@@ -87,7 +87,11 @@ let ppixel = -v(vddh_source) * i(vddh)
 meas tran pvdd  avg pcore  from=4.04u to=31.2u
 meas tran pvddh avg ppixel from=4.04u to=31.2u
 let power = (pvdd + pvddh) * 1000
+let power_vdd = pvdd * 1000
+let power_vddh = pvddh * 1000
 echo "power_mw = $&power"
+echo "power_vdd_mw = $&power_vdd"
+echo "power_vddh_mw = $&power_vddh"
 
 linearize
 wrdata line_o8g64.txt v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm)

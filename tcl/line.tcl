@@ -156,6 +156,19 @@ proc line::power {log} {
     return $power
 }
 
+# Power of each supply that the order-8 part prints: core, then pixel and
+# buffer rail
+proc line::supply_power {log} {
+    set found {}
+    foreach name {power_vdd_mw power_vddh_mw} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $log -> value] || ![measure::finite $value]} {
+            error "the order-8 part printed no $name"
+        }
+        lappend found $value
+    }
+    return $found
+}
+
 # A line that is not complete gets no time: the bench says why instead
 proc line::report {results} {
     set headroom Inf

@@ -215,4 +215,16 @@ test power-garbled {a power that is no finite number fails} -body {
         [catch {line::power "power_mw = 0.39x"}]
 } -result {1 1 1}
 
+test supply-power-read {both supplies are read, core first} -body {
+    line::supply_power "power_mw = 0.43\npower_vddh_mw = 0.25\npower_vdd_mw = 0.18\n"
+} -result {0.18 0.25}
+
+test supply-power-missing {a log without the pixel rail's power fails} -body {
+    line::supply_power "power_mw = 0.43\npower_vdd_mw = 0.18\n"
+} -returnCodes error -result {the order-8 part printed no power_vddh_mw}
+
+test supply-power-garbled {a supply power that is no number fails} -body {
+    line::supply_power "power_vdd_mw = nan\npower_vddh_mw = 0.25\n"
+} -returnCodes error -result {the order-8 part printed no power_vdd_mw}
+
 cleanupTests

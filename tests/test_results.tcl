@@ -42,4 +42,28 @@ test results-garbled {a file that is no sign-off table fails} -body {
     results::table $cases/results_config.toml $cases/results_config.toml 0
 } -returnCodes error -match glob -result {*is not a sign-off table}
 
+test results-rst {the datasheet table keeps row, limit, worst, unit, where, status and netlist} -body {
+    set rst [results::rst [results::table $cases/results_config.toml $cases/results_table.md 0]]
+    set lines [split $rst "\n"]
+    list [lindex $lines 0] [lindex $lines 3] [llength [lsearch -all $lines {   \* - *}]] [lindex $lines end]
+} -result {{.. list-table::} {   * - Row} 3 {     - schematic}}
+
+test results-rst-short-line {a table line with a missing cell fails} -body {
+    results::rst "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |\n|---|\n| a | b |"
+} -returnCodes error -match glob -result {*2 cells, not 9*}
+
+test results-splice {text between the markers is replaced and the markers kept} -body {
+    results::splice "head\n<a>\nold\n<b>\ntail" <a> <b> new
+} -result "head\n<a>\nnew\n<b>\ntail"
+
+test results-splice-missing {text without the end marker fails} -body {
+    results::splice "head\n<a>\nold" <a> <b> new
+} -returnCodes error -match glob -result {no markers*}
+
+test results-model-bench {a model row names the model and its transistor netlist} -body {
+    set config [makeFile "\[\[spec\]\]\nname = \"m\"\nfigure = \"model.cms_error_mv\"\nabout = \"model row\"\n" model_config.toml]
+    set table [makeFile "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n| model row | at most 2 | 1.2 | mV | tt | 1.2 | 1.2 | met |" model_table.md]
+    string match {*| model against col_amp extracted, other blocks schematic |} [lindex [split [results::table $config $table 0] "\n"] 2]
+} -result 1
+
 cleanupTests
