@@ -24,6 +24,19 @@ does not reach the column either. In the reset phase a clamp limits the amplifie
 0.30 V above VOREF (clamp bench, CI run of commit dd312dc, schematic), so that a pixel that overflows during the reset samples reads as a large
 signal and not black.
 
+The block diagram below shows the chain and the sequencer that times it.
+
+::
+
+              VDDH                                 VDD                          VDDH
+               |                                    |                            |
+    sense   [col_source] gate held per line  [col_amp] Cin 64 Cu           [out_buffer]
+    node -> [pixel_sf] --COL--(2 pF line)--> Cf Cu / 4 Cu  --AOUT--> [cms_net] --X--> OUT --> ADC load
+    (bench)                                  VREF held per line  |    5 x 1 pF, hv switches
+                  [bias_tree] <-- IREF 10 uA       ^ AZ, G64 [out_clamp]   ^ CMS0..CMS8 at VDDH
+                   biases, VREF, VOREF, VCM        |          ^ CLAMP  [level_shifter] x 10
+                                                   +------ [cms_sequencer] <-- CLK 50 MHz
+
 The result at the network output is VCM + D, where D is the reset mean minus the signal mean of
 the amplifier output. Light lowers the sense node, the column follows it down and the inverting
 amplifier output rises from its reset level, so the result falls below VCM as light grows.
@@ -117,8 +130,30 @@ The levels below are design values at 1.08 V and 3.0 V, the worst supplies.
    * - VCM, network output reset
      - 0.70 V
 
-4. Line timing
-==============
+4. Operating modes and line timing
+==================================
+
+The sequencer reads the CMS order and the gain at the start of each line, so every line can
+take its own mode. The table gives the line time of each mode from start to the end of the
+ADC sampling window. The specification limits order 8 at gain 64 to 30 us and order 2 at gain
+16 to 8 us. A further state, set by the transparent input while the sequencer is idle,
+connects the share bus straight to the output node for DC sweeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CMS order
+     - Gain 64
+     - Gain 16
+   * - 2
+     - 542 cycles, 10.84 us
+     - 305 cycles, 6.10 us
+   * - 4
+     - 814 cycles, 16.28 us
+     - 405 cycles, 8.10 us
+   * - 8
+     - 1358 cycles, 27.16 us
+     - 605 cycles, 12.10 us
 
 The sequencer counts 20 ns cycles from the cycle after start. The table gives the windows of
 the two modes that the specification names. Order 4 uses the same windows with four slots.
@@ -166,6 +201,13 @@ later. Up to three share pulses of two cycles follow. The first starts three cyc
 holder opens, and each pulse ends one cycle before the next pulse or the next slot starts. The
 reset mean ends on C1 and the signal mean on C5, which sits between its bus node
 and the output node.
+
+At gain 16 the track lasts 13 cycles, and it recovers only part of the kick, up to 100 mV,
+that the holder connecting at the slot's start gives the amplifier output. The held levels
+then differ from the settled output, and a sample taken one slot early or late moves the
+line bench's result by only a few tenths of a mV. The gain-16 CMS result is judged by the
+whole-chain row for order 2 at gain 16, and the sequencer's slot windows are judged at every
+order and gain by the sequencer bench, whose levels are ideal.
 
 5. Performance
 ==============

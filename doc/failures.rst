@@ -367,3 +367,50 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        machine that signoff already loads with four jobs
      - one overflow deck with one overflowing line at each gain; the normal reading with the
        clamp in place is shown by the other lines of the bench
+
+10. Real-number model
+=====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the model's result read 0.09 mV against -171.8 mV of the transistors at tt
+     - the sense-node table handed to the testbench had its header on two lines, so the
+       testbench stopped reading at the second and the sense node stayed at 0 V
+     - one header line; the table reader is now fed what ngspice writes
+   * - the pixel follower's gain was fitted at 0.86 to 0.94 V, while the line's sense node
+       sits near 0.68 V after the reset switch releases it
+     - the sweep range was taken from the sense-node reset level of the bench
+     - a DC sweep from 0.5 to 1.0 V, fitted over 20 mV about the mean sense-node level of the
+       transistor line; the model then read 1.15 mV from the transistors at tt
+   * - the model bench's open-loop deck failed on an operating-point probe of an extracted
+       device
+     - the test for a schematic col_amp matched any subcircuit after col_amp, because a Tcl
+       regular expression takes the greediness of its first quantifier for the whole
+       expression, and pixel_sf's XM2 followed
+     - the subcircuit is cut out line by line (bench::subckt), with tests for a later
+       subcircuit that has an XM2
+   * - the model's held levels sit about 82 mV above the transistors' at tt
+     - the column keeps drifting by about 1.3 mV after the autozero release, which the static
+       pixel model does not carry
+     - open as a model limit; the held levels are compared after their mean offset, which
+       the subtraction removes from the CMS result
+
+11. Sequencer bench
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - the cms bench's staircase has reset levels 5 and 6 mV apart, too close for a slot held
+       twice to move the bench's result by twice its 0.5 mV tolerance
+     - the staircase was made for the 2 mV row of the cms bench
+     - the sequencer bench keeps the pattern with every two levels at least 17 mV apart
