@@ -7,22 +7,9 @@ source [file join $root tcl measure.tcl]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl cms.tcl]
 
-# Both cases run the same deck from power-up: the staircase, and a flat
-# dark case with every sample at the reset base
-set cases {
-    stair {level 0.66 swing 1}
-    dark  {level 0.4  swing 0}
-}
-
+# Both cases run the same deck from power-up
 set folder $env(SIGNOFF_DIR)
-set decks {}
-foreach {name settings} $cases {
-    set cards {}
-    dict for {param value} $settings {
-        lappend cards ".param $param = $value"
-    }
-    dict set decks $name [bench::compose [file join $root benches cms.sp] [file join $folder $name] $cards]
-}
+set decks [cms::compose_cases [file join $root benches cms.sp] $folder]
 if {[catch {bench::run $decks} message]} {
     measure::fail "cms bench: $message"
 }
@@ -30,12 +17,8 @@ if {[catch {bench::run $decks} message]} {
 if {[catch {
     set halfh [expr {$env(SIGNOFF_VDDH) / 2.0}]
     set halfl [expr {$env(SIGNOFF_VDD) / 2.0}]
-    foreach {name settings} $cases {
-        set params [measure::read_deck [dict get $decks $name]]
-        set levels [cms::deck_levels $params]
-        set table($name) [measure::read_table [file join $folder $name cms_wave.txt]]
-        cms::applied $table($name) v(in) [cms::planned $params] $levels
-        set line($name) [cms::line $table($name) xpath v(x) v(out) $halfh $halfl $levels]
+    dict for {name result} [cms::analyse_cases $decks $folder $halfh $halfl] {
+        lassign $result table($name) line($name)
     }
     set gap [expr {min([cms::gap $table(stair) xpath $halfh], [cms::gap $table(dark) xpath $halfh])}]
 

@@ -9,19 +9,6 @@ source [file join $root tcl cms.tcl]
 source [file join $root tcl line.tcl]
 source [file join $root tcl model.tcl]
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # A bench deck with its includes read in and one line changed, which must
 # be there
 proc edited {source folder name pattern replacement} {
@@ -31,12 +18,12 @@ proc edited {source folder name pattern replacement} {
     }
     file mkdir $folder
     set path [file join $folder $name.sp]
-    write_file $path $text
+    bench::write_file $path $text
     return $path
 }
 
 set folder $env(SIGNOFF_DIR)
-set netlist [read_file $env(SIGNOFF_NETLIST)]
+set netlist [bench::read_file $env(SIGNOFF_NETLIST)]
 
 # -----------------------------------------------------------------------------
 # Block runs and the transistor line, side by side
@@ -57,7 +44,7 @@ dict set sources model_pixel [file join $root benches model_pixel.sp]
 # the order-8 gain-64 line with the sense node saved
 set line_source [edited [file join $root benches line_o8g64.sp] [file join $folder source] line_o8g64 \
     {^(wrdata line_o8g64.txt) } {\1 v(fd) }]
-write_file $line_source [string map {"save v(busy)" "save v(fd) v(busy)"} [read_file $line_source]]
+bench::write_file $line_source [string map {"save v(busy)" "save v(fd) v(busy)"} [bench::read_file $line_source]]
 dict set sources line_o8g64 $line_source
 
 set decks {}
@@ -66,17 +53,7 @@ dict for {name source} $sources {
 }
 
 # staircase and dark lines of the network
-set cases {
-    stair {level 0.66 swing 1}
-    dark  {level 0.4  swing 0}
-}
-foreach {name settings} $cases {
-    set cards {}
-    dict for {param value} $settings {
-        lappend cards ".param $param = $value"
-    }
-    dict set decks $name [bench::compose [file join $root benches cms.sp] [file join $folder $name] $cards]
-}
+set decks [dict merge $decks [cms::compose_cases [file join $root benches cms.sp] $folder]]
 
 if {[catch {bench::run $decks} logs]} {
     measure::fail "model bench: $logs"
@@ -117,12 +94,8 @@ if {[catch {
     # network and buffer
     set halfh [expr {$env(SIGNOFF_VDDH) / 2.0}]
     set halfl [expr {$env(SIGNOFF_VDD) / 2.0}]
-    foreach {name settings} $cases {
-        set params [measure::read_deck [dict get $decks $name]]
-        set levels [cms::deck_levels $params]
-        set table($name) [measure::read_table [file join $folder $name cms_wave.txt]]
-        cms::applied $table($name) v(in) [cms::planned $params] $levels
-        set network($name) [cms::line $table($name) xpath v(x) v(out) $halfh $halfl $levels]
+    dict for {name result} [cms::analyse_cases $decks $folder $halfh $halfl] {
+        set network($name) [lindex $result 1]
     }
     lassign [model::holder [dict get $network(stair) result] [dict get $network(stair) expected] \
                            [dict get $network(dark) result] [dict get $network(dark) expected]] \
@@ -150,7 +123,7 @@ if {[catch {
     foreach time [dict get $table(line) [dict get $table(line) _scale]] value [dict get $table(line) v(fd)] {
         lappend lines [format "%.9e %.9e" $time $value]
     }
-    write_file [file join $folder fd.txt] "[join $lines \n]\n"
+    bench::write_file [file join $folder fd.txt] "[join $lines \n]\n"
     set start [measure::param $params start]
     lassign [line::spans $table(line) {o8g64}] level spans
     set fd_mean [model::mean_between $table(line) v(fd) {*}[lindex $spans 0]]
@@ -159,7 +132,7 @@ if {[catch {
     set pixel [measure::read_table [file join $folder model_pixel model_pixel.txt]]
     lassign [model::window [dict get $pixel [dict get $pixel _scale]] [dict get $pixel v(col)] \
                  $fd_mean $model::pixel_window] levels columns
-    lassign [model::line_fit $levels $columns] pixel_gain fd_level col_level
+    lassign [measure::line_fit $levels $columns] pixel_gain fd_level col_level
 } message]} {
     measure::fail "model bench, transistor line: $message"
 }
@@ -178,7 +151,7 @@ set parameters [dict create \
     buffer_gain $buffer_gain buffer_shift $buffer_shift \
     temperature [expr {$env(SIGNOFF_TEMP) + 273.15}] noise_seed 7 \
     vcm $vcm start_ns [expr {1e9 * $start}]]
-write_file [file join $folder model_parameters.txt] \
+bench::write_file [file join $folder model_parameters.txt] \
     "[join [lmap {name value} $parameters {format "%-20s %.9g" $name $value}] \n]\n"
 
 set sources [concat [file join $root rtl cms_sequencer.sv] [lsort [glob [file join $root rtl model *.sv]]] \
@@ -186,7 +159,7 @@ set sources [concat [file join $root rtl cms_sequencer.sv] [lsort [glob [file jo
 if {[catch {
     exec iverilog -g2012 -Wall -s model_tb -o [file join $folder model.vvp] {*}$sources 2>@1
     set log [exec sh -c "cd [list $folder] && exec vvp -n model.vvp +waveform=fd.txt [join [model::plusargs $parameters]]" 2>@1]
-    write_file [file join $folder model.log] $log
+    bench::write_file [file join $folder model.log] $log
     set model [model::read_log $log]
 } message]} {
     measure::fail "model bench, model run: $message"

@@ -6,6 +6,19 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+proc bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # The first line of an ngspice log that makes its results worthless, or ""
 proc bench::ngspice_error {log} {
     if {[regexp -line -nocase {^\s*(error\y.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*mismatched.*)$} $log match]} {

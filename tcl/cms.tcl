@@ -16,6 +16,26 @@ namespace eval cms {
         s8 {bus c5}
     }
     variable order 8
+
+    # The staircase, and a flat dark case with every sample at the reset base
+    variable cases {
+        stair {level 0.66 swing 1}
+        dark  {level 0.4  swing 0}
+    }
+}
+
+# The cms deck of each case, composed in a folder of its own
+proc cms::compose_cases {source folder} {
+    variable cases
+    set decks {}
+    foreach {name settings} $cases {
+        set cards {}
+        dict for {param value} $settings {
+            lappend cards ".param $param = $value"
+        }
+        dict set decks $name [bench::compose $source [file join $folder $name] $cards]
+    }
+    return $decks
 }
 
 # -----------------------------------------------------------------------------
@@ -104,6 +124,21 @@ proc cms::line {table path output buffer halfh halfl levels} {
         result [expr {[measure::at $table $output $read] - $vcm}] \
         output [measure::at $table $output $read] \
         buffer [measure::at $table $buffer $read]]
+}
+
+# Tables and line results of the composed cases, each checked against the
+# levels its deck applies
+proc cms::analyse_cases {decks folder halfh halfl} {
+    variable cases
+    set results {}
+    foreach name [dict keys $cases] {
+        set params [measure::read_deck [dict get $decks $name]]
+        set levels [deck_levels $params]
+        set table [measure::read_table [file join $folder $name cms_wave.txt]]
+        applied $table v(in) [planned $params] $levels
+        dict set results $name [list $table [line $table xpath v(x) v(out) $halfh $halfl $levels]]
+    }
+    return $results
 }
 
 # -----------------------------------------------------------------------------

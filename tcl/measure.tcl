@@ -378,10 +378,11 @@ proc measure::cms_expected {reset signal} {
 # -----------------------------------------------------------------------------
 
 # Largest distance from the least-squares line, in percent of the output span
-proc measure::nonlinearity {xs ys} {
+# Least-squares line: slope and the means it passes through
+proc measure::line_fit {xs ys} {
     set count [llength $xs]
     if {$count != [llength $ys] || $count < 3} {
-        error "nonlinearity needs at least three x,y pairs of equal count"
+        error "a line fit needs at least three x,y pairs of equal count"
     }
     set xm [mean $xs]
     set ym [mean $ys]
@@ -392,9 +393,16 @@ proc measure::nonlinearity {xs ys} {
         set sxy [expr {$sxy + ($x - $xm) * ($y - $ym)}]
     }
     if {$sxx == 0} {
-        error "nonlinearity: the sweep does not move"
+        error "the sweep does not move"
     }
-    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$sxy / $sxx}] $xm $ym]
+}
+
+proc measure::nonlinearity {xs ys} {
+    if {[catch {line_fit $xs $ys} fit]} {
+        error "nonlinearity: $fit"
+    }
+    lassign $fit slope xm ym
     set worst 0.0
     set low Inf
     set high -Inf

@@ -96,26 +96,6 @@ proc model::holder {stair_result stair_expected dark_result dark_expected} {
 # Pixel follower
 # -----------------------------------------------------------------------------
 
-# Least-squares line through the column level against the sense node
-proc model::line_fit {xs ys} {
-    set count [llength $xs]
-    if {$count < 3 || $count != [llength $ys]} {
-        error "a line fit needs three or more pairs, got $count sense-node and [llength $ys] column values"
-    }
-    set mean_x [measure::mean $xs]
-    set mean_y [measure::mean $ys]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx == 0} {
-        error "the sense node does not move"
-    }
-    return [list [expr {$sxy / $sxx}] $mean_x $mean_y]
-}
-
 # -----------------------------------------------------------------------------
 # Model run
 # -----------------------------------------------------------------------------

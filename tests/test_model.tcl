@@ -93,13 +93,13 @@ test holder-too-close {lines that expect the same result fail} -body {
 test line-fit-known {slope 0.85 through 0.9 V and 2.3 V} -body {
     set xs {0.88 0.89 0.90 0.91 0.92}
     set ys [lmap x $xs {expr {2.3 + 0.85 * ($x - 0.9)}}]
-    lassign [model::line_fit $xs $ys] slope x0 y0
+    lassign [measure::line_fit $xs $ys] slope x0 y0
     list [near $slope 0.85 1e-9] [near $x0 0.9 1e-12] [near $y0 2.3 1e-12]
 } -result {1 1 1}
 
 test line-fit-short {two points are too few} -body {
-    model::line_fit {0.9 0.91} {2.3 2.31}
-} -returnCodes error -match glob -result {*three or more*}
+    measure::line_fit {0.9 0.91} {2.3 2.31}
+} -returnCodes error -match glob -result {*at least three*}
 
 # -----------------------------------------------------------------------------
 # Model run
