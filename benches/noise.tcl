@@ -51,10 +51,8 @@ proc run {name deck} {
     global folder
     set path [file join $folder $name.sp]
     write_file $path $deck
-    set status [catch {exec ngspice -b $path 2>@1} log]
-    write_file [file join $folder $name.log] $log
-    if {$status || [set reason [bench::ngspice_error $log]] ne ""} {
-        measure::fail "noise bench: ngspice failed in $name: [expr {$status ? "exit status non-zero" : $reason}]; see $name.log"
+    if {[catch {bench::run_deck $path} log]} {
+        measure::fail "noise bench: $log"
     }
     return $log
 }

@@ -82,6 +82,35 @@ proc bench::run {decks} {
     return $logs
 }
 
+# One deck in its own folder, its files written there. ngspice's messages go
+# to their own file because, merged into one pipe with the buffered output,
+# they can land inside a printed line. The log holds the output, then the
+# messages; the output alone is returned.
+proc bench::run_deck {deck} {
+    set folder [file dirname [file normalize $deck]]
+    set name [file rootname [file tail $deck]]
+    set messages_file [file join $folder $name.err]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $deck] 2> $messages_file} output]
+    cd $here
+    set messages ""
+    if {[file readable $messages_file]} {
+        set channel [open $messages_file r]
+        set messages [read $channel]
+        close $channel
+    }
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $output
+    puts -nonewline $channel $messages
+    close $channel
+    set reason [expr {$status ? "exit status non-zero" : [ngspice_error "$output\n$messages"]}]
+    if {$reason ne ""} {
+        error "ngspice failed in $name: $reason; see $name.log"
+    }
+    return $output
+}
+
 # Text of one subcircuit of a netlist, from its .subckt card to its .ends
 proc bench::subckt {netlist name} {
     set lines [split $netlist "\n"]

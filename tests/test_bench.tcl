@@ -1,5 +1,5 @@
 # =============================================================================
-# test_bench.tcl: ngspice log checks and deck expansion of the command benches
+# test_bench.tcl: ngspice runs and logs, deck expansion of the command benches
 # =============================================================================
 
 package require tcltest
@@ -7,6 +7,8 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl bench.tcl]
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 test log-clean {a clean ngspice log has no error} -body {
     bench::ngspice_error "No. of Data Rows : 13393\npower_mw = 0.346\nNote: Simulation executed from .control section"
@@ -44,6 +46,49 @@ test expand-missing {a missing include fails} -body {
     close $channel
     bench::expand [file join $folder outer.sp]
 } -returnCodes error -match glob -result {couldn't open*}
+
+# -----------------------------------------------------------------------------
+# One deck, output and messages apart
+# -----------------------------------------------------------------------------
+
+set cases [file join $here cases]
+
+proc deck_copy {folder name} {
+    set target [makeDirectory $folder]
+    file copy -force [file join $::cases $name] $target
+    return [file join $target $name]
+}
+
+# Merged into one pipe, the notes of 200 op runs break about 3 of the lines.
+test run-deck-whole {every printed line comes back whole between the notes} -constraints ngspice -body {
+    set output [bench::run_deck [deck_copy run_notes run_deck_notes.sp]]
+    llength [regexp -all -line -inline {^printed_level_of_the_node_a_in_millivolts = 1000$} $output]
+} -result 200
+
+test run-deck-log {the log keeps the output and then the notes} -constraints ngspice -body {
+    set deck [deck_copy run_log run_deck_notes.sp]
+    bench::run_deck $deck
+    set channel [open [file join [file dirname $deck] run_deck_notes.log] r]
+    set log [read $channel]
+    close $channel
+    list [llength [regexp -all -line -inline {^Note: v1: dc value used} $log]] \
+        [expr {[string last printed_level $log] < [string first "Note: v1" $log]}]
+} -result {200 1}
+
+test run-deck-folder {the run stays in the deck's folder and returns to the caller's} -constraints ngspice -body {
+    set deck [deck_copy run_folder run_deck_notes.sp]
+    set here [pwd]
+    bench::run_deck $deck
+    list [file exists [file join [file dirname $deck] run_deck_notes.log]] [expr {[pwd] eq $here}]
+} -result {1 1}
+
+test run-deck-error {an error among the messages fails the run} -constraints ngspice -body {
+    bench::run_deck [deck_copy run_error run_deck_error.sp]
+} -returnCodes error -match glob -result {ngspice failed in run_deck_error: Error: RHS*see run_deck_error.log}
+
+test run-deck-missing {a deck that is not there fails} -constraints ngspice -body {
+    bench::run_deck [file join [makeDirectory run_missing] no_such_deck.sp]
+} -returnCodes error -result {ngspice failed in no_such_deck: exit status non-zero; see no_such_deck.log}
 
 set two_cells ".subckt col_amp VDD VSS IN OUT\nX0 VSS VBN fl VSS sg13_lv_nmos w=4.8u l=1u\n.ends col_amp\n.subckt pixel_sf FD COL SEL VDDH VSS\nXM2 src SEL COL VDDH sg13_hv_pmos w=1u l=0.45u\n.ends pixel_sf"
 
