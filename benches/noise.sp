@@ -8,13 +8,14 @@ divshare noise bench: amplify phase at gain 64, .noise weighted by the CMS trans
 * Column under test
 * -----------------------------------------------------------------------------
 
-.subckt column COL AOUT IREF VDD VDDH VSS AZ G64
+.subckt column COL AOUT IREF VDD VDDH VSS AZ G64 CLAMP
 xbias   IREF VDD VDDH VSS vbn vbnc vbp vbpc vbp_col vbpc_col vbp_buf vbpc_buf vref voref vcm bias_tree
 xinv    az_n AZ VDD VSS sg13g2_inv_1
 xls     az_n hold VDD VDDH VSS level_shifter
 xlsn    AZ hold_n VDD VDDH VSS level_shifter
 xsource VDDH COL vbpc_col vbp_col hold hold_n col_source
 xamp    VDD VSS COL AOUT vref voref vbp vbpc vbnc vbn AZ G64 col_amp
+xclamp  AOUT vcm vbn CLAMP VDD VSS out_clamp
 .ends column
 
 * -----------------------------------------------------------------------------
@@ -31,13 +32,15 @@ rref iref 0 10meg
 * -----------------------------------------------------------------------------
 * Controls: gain 64. Autozero is released at 4 us in the transient, once the
 * column line has charged. The DC value of its source is the amplify phase
-* for the operating point.
+* for the operating point. The output clamp stays off throughout.
 * -----------------------------------------------------------------------------
 
-vg64 g64_source 0 dc {vdd} pwl(0 0 0.5u {vdd})
-rg64 g64_source g64 50
-vaz  az_source 0 dc 0 pwl(0 0 0.5u {vdd} 4u {vdd} 4.0002u 0)
-raz  az_source az 50
+vg64    g64_source 0 dc {vdd} pwl(0 0 0.5u {vdd})
+rg64    g64_source g64 50
+vaz     az_source 0 dc 0 pwl(0 0 0.5u {vdd} 4u {vdd} 4.0002u 0)
+raz     az_source az 50
+vclamp  clamp_source 0 dc 0
+rclamp  clamp_source clamp 50
 
 * -----------------------------------------------------------------------------
 * Sense node held at its reset level by a noiseless 1 TOhm, AC input through 1 pF
@@ -53,7 +56,7 @@ xcin fd_ac fd cap_cmim w=25.8u l=25.8u
 vsel   sel 0 0
 xpixel fd col sel vddh 0 pixel_sf
 xline  col 0 cparasitic c=2p
-xdut   col aout iref vdd vddh 0 az g64 column
+xdut   col aout iref vdd vddh 0 az g64 clamp column
 xhold  aout 0 cap_cmim w=25.8u l=25.8u
 xbus   aout 0 cparasitic c=0.3p
 

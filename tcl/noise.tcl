@@ -29,6 +29,7 @@ namespace eval noise {
         col_source_uv {onoise_*xdut.xsource.*}
         col_amp_uv    {onoise_*xdut.xamp.*}
         bias_tree_uv  {onoise_*xdut.xbias.*}
+        clamp_uv      {onoise_*xdut.xclamp.*}
     }
 }
 

@@ -10,14 +10,15 @@ source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl noise.tcl]
 
 # A table of white densities: pixel device 3 uV/rtHz, amplifier device
-# 4 uV/rtHz, each with a thermal part column that must not count twice
-proc band {name frequencies {pixel 3e-6} {amplifier 4e-6}} {
+# 4 uV/rtHz, each with a thermal part column that must not count twice, and
+# the clamp's sink, silent unless asked
+proc band {name frequencies {pixel 3e-6} {amplifier 4e-6} {clamp 0.0}} {
     set path [makeFile {} $name]
     set channel [open $path w]
-    puts $channel "frequency onoise_spectrum onoise_n.xpixel.xm1.nsg13_hv_pmos onoise_n.xpixel.xm1.nsg13_hv_pmos_thermal onoise_n.xdut.xamp.xm3.nsg13_lv_pmos"
-    set total [expr {sqrt($pixel ** 2 + $amplifier ** 2)}]
+    puts $channel "frequency onoise_spectrum onoise_n.xpixel.xm1.nsg13_hv_pmos onoise_n.xpixel.xm1.nsg13_hv_pmos_thermal onoise_n.xdut.xamp.xm3.nsg13_lv_pmos onoise_n.xdut.xclamp.xmk.nsg13_lv_nmos"
+    set total [expr {sqrt($pixel ** 2 + $amplifier ** 2 + $clamp ** 2)}]
     foreach f $frequencies {
-        puts $channel [format "%.6e %.6e %.6e %.6e %.6e" $f $total $pixel $pixel $amplifier]
+        puts $channel [format "%.6e %.6e %.6e %.6e %.6e %.6e" $f $total $pixel $pixel $amplifier $clamp]
     }
     close $channel
     return [measure::read_table $path]
@@ -63,6 +64,18 @@ test noise-blocks {contributions by block, without the part columns} -body {
 test noise-blocks-swapped {the larger device is the larger contribution either way} -body {
     set result [noise::referred {*}[bands 4e-6 3e-6] 64 300]
     near [expr {[dict get $result pixel_uv] / [dict get $result col_amp_uv]}] [expr {4.0 / 3}] 1e-6
+} -result 1
+
+test noise-clamp {the clamp is a block of its own, 2 uV/rtHz through order 8 and gain 64} -body {
+    set result [noise::referred {*}[bands 3e-6 4e-6 2e-6] 64 300]
+    list [near [dict get $result clamp_uv] [expr {1e6 * 2e-6 * sqrt(0.25 * 2e9) / 64}] 0.01] \
+        [near [expr {[dict get $result clamp_uv] / [dict get $result col_amp_uv]}] 0.5 1e-6] \
+        [near [dict get $result other_uv] 0 1e-9]
+} -result {1 1 1}
+
+test noise-clamp-swapped {a clamp louder than the amplifier is the larger block} -body {
+    set result [noise::referred {*}[bands 3e-6 2e-6 4e-6] 64 300]
+    near [expr {[dict get $result clamp_uv] / [dict get $result col_amp_uv]}] 2.0 1e-6
 } -result 1
 
 test noise-kt-c {four kT/C terms of 1 pF at 300 K, referred by gain 64} -body {
