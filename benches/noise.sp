@@ -67,15 +67,17 @@ xbus   aout 0 cparasitic c=0.3p
 * In the amplify phase the summing node has no DC path, and the operating
 * point would put the amplifier at a rail. These two paths hold the summing
 * node and OUT at their transient levels. The gate current of the input pair
-* flows through them as well, so vhold sits volts away from the summing node.
+* flows through them as well, so vhold sits up to volts away from the
+* summing node. With the 40 fF feedback unit, 100 GOhm puts the DC loop's
+* corner near 40 Hz, where the CMS weighting is near 1e-5.
 vhold sum_level 0 0
-rsum  sum_level xdut.xamp.x 1T noisy=0
-rfb   aout xdut.xamp.x 1T noisy=0
+rsum  sum_level xdut.xamp.x 100G noisy=0
+rfb   aout xdut.xamp.x 100G noisy=0
 
 * The held reference floats as well. Its path is set so that the node sits at
 * its transient level with the gate current flowing.
 vheld held_level 0 0
-rheld held_level xdut.xamp.vrh 1T noisy=0
+rheld held_level xdut.xamp.vrh 100G noisy=0
 vgate gate_level 0 0
 rgate gate_level xdut.xsource.vbh 10G noisy=0
 
@@ -91,11 +93,14 @@ set wr_singlescale
 set wr_vecnames
 
 * Hold level. The operating point converges from the transient voltages with
-* 1 GOhm paths and is followed from there up to 1 TOhm, each op starting from
-* the one before. At each step KCL at the summing node, with the current of
-* the last op, gives the first hold level, and secant steps then bring OUT to
-* its transient level. A leaking autozero switch makes OUT follow the hold
-* level far less than one to one at hot corners.
+* 1 GOhm paths and is followed from there up to 100 GOhm. At each step KCL at
+* the summing node, with the current of the last op, gives the first hold
+* level, and secant steps then bring OUT to its transient level. A leaking
+* autozero switch makes OUT follow the hold level far less than one to one at
+* hot corners. Each step ends on the op closest to the transient level,
+* because ops for nearly equal hold levels land a few mV apart at 100 GOhm.
+* The paths stop at 100 GOhm because at 1 TOhm that spread reaches 60 mV at
+* ff_hot and ops fall to a branch with OUT at a rail.
 option itl1=500
 set current = 0
 * The held node's source is moved by the same rule: its offset from the node
@@ -105,7 +110,7 @@ set current = 0
 set held = $held_transient
 set gate = $gate_transient
 set last_resistance = 1e9
-foreach resistance 1e9 1e10 1e11 3e11 1e12
+foreach resistance 1e9 1e10 3e10 1e11
   alter rsum resistance = $resistance
   alter rfb resistance = $resistance
   alter rheld resistance = $resistance
@@ -117,42 +122,75 @@ foreach resistance 1e9 1e10 1e11 3e11 1e12
   let next = 2 * ($sum_transient) - ($out_transient) - ($current) * ($resistance)
   set hold = "$&next"
   set previous = 0
+  set best_error = 1e9
+  set fresh = 0
   repeat 10
     alter vhold dc = $hold
     alter vheld dc = $held
     alter vgate dc = $gate
     op
-    let nextheld = ($held_transient) + ($held) - v(xdut.xamp.vrh)
-    set held = "$&nextheld"
-    let nextgate = ($gate_transient) + ($gate) - v(xdut.xsource.vbh)
-    set gate = "$&nextgate"
     let error = v(aout) - ($out_transient)
-    let current = -(($hold) + v(aout) - 2 * v(xdut.xamp.x)) / ($resistance)
-    set current = "$&current"
+    set fresh = 0
+    if abs(error) < $best_error
+      let best = abs(error)
+      set best_error = "$&best"
+      set best_hold = "$hold"
+      set best_held = "$held"
+      set best_gate = "$gate"
+      set fresh = 1
+    end
     if abs(error) < 20e-6
       break
     end
-    let next = ($hold) + error - 2 * (v(xdut.xamp.x) - ($sum_transient))
-    if $previous > 0
-      if abs(($hold) - ($last_hold)) > 1e-9
-        let slope = (error - ($last_error)) / (($hold) - ($last_hold))
-        if slope < 0
-          let next = ($hold) - error / slope
+    if abs(error) > 0.1
+      * Off the branch: back halfway to the best hold level, the held
+      * sources kept from the best op. An op that falls back to its transient
+      * can settle with the amplifier at a rail, and its node voltages would
+      * throw the held sources off by volts.
+      let next = (($hold) + ($best_hold)) / 2
+      set held = "$best_held"
+      set gate = "$best_gate"
+      set previous = 0
+    else
+      let nextheld = ($held_transient) + ($held) - v(xdut.xamp.vrh)
+      set held = "$&nextheld"
+      let nextgate = ($gate_transient) + ($gate) - v(xdut.xsource.vbh)
+      set gate = "$&nextgate"
+      let next = ($hold) + error - 2 * (v(xdut.xamp.x) - ($sum_transient))
+      if $previous > 0
+        if abs(($hold) - ($last_hold)) > 1e-9
+          let slope = (error - ($last_error)) / (($hold) - ($last_hold))
+          if slope < 0
+            let next = ($hold) - error / slope
+          end
         end
       end
+      set last_hold = "$hold"
+      set last_error = "$&error"
+      set previous = 1
     end
-    set last_hold = "$hold"
-    set last_error = "$&error"
-    set previous = 1
     set hold = "$&next"
   end
+
+  * back to the best op of the step
+  if $fresh eq 0
+    alter vhold dc = $best_hold
+    alter vheld dc = $best_held
+    alter vgate dc = $best_gate
+    op
+  end
+  set hold = "$best_hold"
+  set held = "$best_held"
+  set gate = "$best_gate"
+  let current = -(($hold) + v(aout) - 2 * v(xdut.xamp.x)) / ($resistance)
+  set current = "$&current"
 end
 let op_error = 1000 * (v(aout) - $out_transient)
 let sum_error = 1000 * (v(xdut.xamp.x) - $sum_transient)
 let held_error = 1000 * (v(xdut.xamp.vrh) - $held_transient)
 let gate_error = 1000 * (v(xdut.xsource.vbh) - $gate_transient)
-* current into the summing node, in pA across the 1 TOhm paths
-let sum_current = -(($hold) + v(aout) - 2 * v(xdut.xamp.x))
+* current into the summing node, in pA
+let sum_current = -1e12 * (($hold) + v(aout) - 2 * v(xdut.xamp.x)) / ($last_resistance)
 echo "op_error_mv = $&op_error"
 echo "sum_error_mv = $&sum_error"
 echo "held_error_mv = $&held_error"

@@ -25,7 +25,7 @@ puts [format "noise: an estimate from .noise weighted by the CMS transfer functi
     $noise::order [expr {$noise::spacing * 1e6}] [expr {$noise::gap * 1e6}]]
 puts [format "noise: noise_cds_uv, noise_o2_uv and noise_o4_uv are the same estimate from .noise weighted by the CMS transfer function for plain CDS (order 1) and orders 2 and 4, at the same spacing and the same %.3g us gap, with the same kT/C terms" \
     [expr {$noise::gap * 1e6}]]
-puts "noise: operating point held at the transient levels by bench-only noiseless paths: 1 TOhm at the summing node and the held reference, 10 GOhm at the column source's held gate"
+puts "noise: operating point held at the transient levels by bench-only noiseless paths: 100 GOhm at the summing node and the held reference, 10 GOhm at the column source's held gate"
 dict for {name value} $result {
     if {$name ne "devices"} {
         measure::figure $name $value
