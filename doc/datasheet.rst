@@ -182,10 +182,12 @@ The figures are in the README's results tables, which name the run that made the
 netlist of each row. The noise figure is an estimate from .noise of the amplify phase weighted
 by the CMS transfer function, plus the kT/C of sampling, sharing, the output reset and the ADC
 load. In that estimate the held reference and the held column-source gate sit on noiseless
-bench paths at their transient levels. At tt the pixel follower gives 20 uV, the amplifier 30
-uV, the column source 14 uV and the bias tree 3 uV, in quadrature 39 uV. On the extracted
-col_amp each finger of a device is a device of its own, so the five largest devices that the
-bench names split the input pair into its fingers.
+bench paths at their transient levels. The output clamp sits on the amplifier output with
+CLAMP low, as in the amplify phase, and adds 0.03 uV at tt and 0.07 uV at ff_hot (noise
+bench, col_amp extracted, other blocks schematic). At tt the pixel follower gives 20 uV, the
+amplifier 30 uV, the column source 14 uV and the bias tree 3 uV, in quadrature 39 uV. On the
+extracted col_amp each finger of a device is a device of its own, so the five largest devices
+that the bench names split the input pair into its fingers.
 
 6. Layout
 =========

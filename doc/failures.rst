@@ -226,6 +226,19 @@ marked open where no fix has landed. Figures are from schematic simulations at t
    * - the hold-level search of the noise bench diverged at 1e11 Ohm
      - the held reference's source kept its offset when the path grew tenfold
      - its offset is scaled with each resistance step
+   * - with the output clamp in the noise bench's column, the bench failed at tt with no
+       sum_current_pa printed
+     - ngspice's notes, merged into one pipe with its buffered output, landed inside a
+       printed line
+     - the bench reads ngspice's output and its messages as two streams
+   * - with the output clamp in the column, the operating point missed the transient output
+       level by 132 mV at ff_hot (15 mV once each step kept its best op)
+     - at 1 TOhm ops for hold levels 2 mV apart landed up to 60 mV apart, and some fell back
+       to a transient op with OUT at a rail; without the clamp the last of ten ops had come
+       within 5 mV
+     - the paths stop at 100 GOhm, where the spread is a few mV, each step keeps its op
+       closest to the transient level, and an op off by more than 0.1 V moves no held
+       source: 0.02 mV at tt, ss_hot and ff_hot
 
 5. Output clamp
 ===============
