@@ -23,6 +23,9 @@ source [file join $root tcl stability.tcl]
 # -0.8 above 100 MHz, because that gate's capacitance dominates the booster
 # output and the fold node follows it back passively; it read 9 deg for the
 # pMOS booster where a 1 fC kick on gbp at tt rings with a damping of 0.36.
+#
+# The output clamp is cut at its follower's gate on OUT, while it holds an
+# amplifier at gain 64 whose own loop stays closed.
 set amp_states {az_light az_heavy g16_light g16_heavy g64_light g64_heavy}
 set loops_table [list \
     main     col_amp   X        ""  stability_amp.sp   $amp_states \
@@ -33,7 +36,11 @@ set loops_table [list \
     vbn      bias_tree VBN      n1  stability_bias.sp  {light heavy} \
     vbp      bias_tree VBP      p1  stability_bias.sp  {light heavy} \
     vbp_col  bias_tree VBP_COL  h2  stability_bias.sp  {light heavy} \
-    vbp_buf  bias_tree VBP_BUF  h3  stability_bias.sp  {light heavy}]
+    vbp_buf  bias_tree VBP_BUF  h3  stability_bias.sp  {light heavy} \
+    clamp    out_clamp OUT      ""  stability_clamp.sp {light heavy}]
+
+# Loops judged by a row of their own, and the figure that row reads
+set own_figures {clamp clamp_phase_margin_deg}
 
 set sweep "ac dec 40 1k 10g"
 
@@ -184,13 +191,22 @@ if {[catch {
 # -----------------------------------------------------------------------------
 
 # Every loop's margin goes out under phase_margin_deg, which the stability
-# row judges value by value, and under the loop's own name.
-set margins {}
-dict for {name margin} $loops {
-    measure::figure phase_margin_deg [dict get $margin pm]
-    measure::figure pm_${name}_deg [dict get $margin pm]
-    measure::figure crossover_${name}_mhz [expr {[dict get $margin crossover] / 1e6}]
-    dict set margins $name [dict get $margin pm]
+# row judges value by value, or under its own row's figure, and under the
+# loop's own name
+set worst {}
+foreach {loop cell gate drain deck cases} $loops_table {
+    set figure phase_margin_deg
+    if {[dict exists $own_figures $loop]} {
+        set figure [dict get $own_figures $loop]
+    }
+    foreach case $cases {
+        set name ${loop}_$case
+        set margin [dict get $loops $name]
+        measure::figure $figure [dict get $margin pm]
+        measure::figure pm_${name}_deg [dict get $margin pm]
+        measure::figure crossover_${name}_mhz [expr {[dict get $margin crossover] / 1e6}]
+        dict set worst $figure $name [dict get $margin pm]
+    }
 }
 
 # A booster must cross over above the main loop it sits in; every ratio
@@ -203,8 +219,10 @@ foreach loop {boost_n boost_p} {
     }
 }
 
-lassign [stability::least $margins] name least
-puts "worst loop: $name, [format %.1f $least] deg"
+dict for {figure margins} $worst {
+    lassign [stability::least $margins] name least
+    puts "worst loop under $figure: $name, [format %.1f $least] deg"
+}
 
 # Reference errors 200 ns after a kick, worst of both directions
 dict for {net errors} $kicks {
