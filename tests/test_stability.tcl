@@ -217,6 +217,14 @@ test cut-copy-taken {a cell that already has a net named like a loop net fails} 
         [catch {stability::cut_copy ".subckt c a\nXM1 loop_drain a 0 0 sg13_lv_nmos w=1u l=1u\n.ends" c c_cut a} two] $two
 } -result {1 {c already has a net loop_cut} 1 {c already has a net loop_drain}}
 
+test cut-copy-limiter {a limiter cut at OUT loses only its follower's gate; sink and Miller capacitor stay on OUT} -body {
+    set channel [open [file join $here cases stability_clamp.spice] r]
+    set limiter [read $channel]
+    close $channel
+    set copy [stability::cards [stability::cut_copy $limiter limiter limiter_cut OUT]]
+    list [lindex $copy 0] [lrange $copy 1 2] [lrange $copy 9 10] [lrange $copy 12 end]
+} -result {{.subckt limiter_cut OUT REF VDD VSS loop_inject loop_cut loop_probe} {{XMF VDD loop_cut sa VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1} {XMF_replica loop_drain OUT loop_source loop_bulk sg13_lv_nmos w=2u l=0.5u ng=1 m=1}} {{XMK OUT G VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1} {XCC G OUT cap_cmim w=4u l=4u m=1}} {{Lloop_break OUT loop_cut 1T} {Cloop_break loop_inject loop_cut 1} {Eloop_drain loop_drain 0 VDD 0 1} {Eloop_source loop_source 0 sa 0 1} {Eloop_bulk loop_bulk 0 VSS 0 1} {Eloop_probe loop_probe 0 OUT 0 1} {.ends limiter_cut}}}
+
 # -----------------------------------------------------------------------------
 # Kicks
 # -----------------------------------------------------------------------------
