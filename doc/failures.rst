@@ -253,6 +253,10 @@ marked open where no fix has landed. Figures are from schematic simulations at t
      - the follower's gate adds to the 1.5 fF sense node
      - 1 nA at gain 64 and 4 nA at gain 16, which read -0.4 mV and 67 mV at tt without the
        clamp
+   * - the clamp loop had 10.9 to 22.0 deg of phase margin (14.9 deg at tt with 1.3 pF),
+       crossing over at 16 to 71 MHz, once the stability bench measured it
+     - not analysed yet; the ringing row only sees oscillation that lasts
+     - open
 
 6. col_amp layout
 =================
