@@ -105,10 +105,14 @@ C {lab_pin.sym} 220 1600 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 220 1570 0 1 {name=l57 lab=OUT}
 C {lab_pin.sym} 220 1630 0 1 {name=l58 lab=VSS}
 T {sinks 60 uA, the most the amplifier can source, at 0.65 V of gate at ss_cold; leaks about 20 nA at ff_hot, and a longer L leaks more} 260 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 1600 0 0 {name=CC model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l59 lab=G}
+C {sg13g2_pr/cap_cmim.sym} 620 1600 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 1 {name=l59 lab=gz}
 C {lab_pin.sym} 620 1630 0 1 {name=l60 lab=OUT}
-T {Miller capacitor, about 25 fF: no ringing at any corner from 0.05 to 1 pF on OUT; 15 fF rang at ff_cold} 680 1540 0 0 0.2 0.2 {}
+T {Miller capacitor, about 150 fF: with 1.3 pF on OUT the sink's 3 uA output pole sits near 9 MHz, so the loop must cross over near 10 MHz; 25 fF crossed at 16 to 71 MHz with 11 to 19 deg} 680 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 1600 0 0 {name=RZ w=0.5u l=120u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 1570 0 1 {name=l77 lab=G}
+C {lab_pin.sym} 1460 1630 0 1 {name=l78 lab=gz}
+T {nulling resistor, about 60 kOhm: moves the Miller zero into the left half plane near the heavy-load output pole; without it 150 fF left 30 deg at 1.3 pF (ff_cold), and 120 kOhm lifted the light-load crossover to 76 MHz with 42 deg} 1520 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=MGD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1600 0 0 {name=l61 lab=clamp_b}
 C {lab_pin.sym} 1060 1600 0 1 {name=l62 lab=VSS}
