@@ -255,8 +255,24 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        clamp
    * - the clamp loop had 10.9 to 22.0 deg of phase margin (14.9 deg at tt with 1.3 pF),
        crossing over at 16 to 71 MHz, once the stability bench measured it
-     - not analysed yet; the ringing row only sees oscillation that lasts
-     - open
+     - the sink carries about 3 uA while it holds OUT (75 uS at tt), which puts the output
+       pole near 9 MHz with 1.3 pF, under the crossover. The follower output sa (30 uS on
+       about 9 fF) and the mirror node da (26 uS on about 19 fF) sit at 0.2 to 0.5 GHz
+     - a 150 fF Miller capacitor (10 um square) in series with a 60 kOhm rppd nulling
+       resistor (0.5 um by 120 um): 60.3 deg at tt, 57.3 at ss_hot, 69.3 at ss_cold, 50.6
+       at ff_hot and 61.6 at ff_cold, all at 1.3 pF, crossing over at 7 to 39 MHz
+   * - a larger Miller capacitor alone (56, 100 and 150 fF) still left the clamp loop short
+       of 45 deg with 1.3 pF: 32.1 deg at tt, 30.0 at ff_cold and 36.0 at ss_cold with 150 fF
+     - the crossover fell to 11 to 16 MHz, still near the output pole, and the Miller zero
+       moved down into the right half plane (about 77 MHz with 150 fF)
+     - the nulling resistor below
+   * - a nulling resistor with the smaller capacitors was short too: 15 or 30 kOhm with
+       25 fF gave at most 18.9 deg at tt, and 56 fF gave 36.3 deg at tt with 60 kOhm and 44.3
+       at ff_cold with 120 kOhm, where the light load fell to 36.4 deg at 74 MHz
+     - with 56 fF the heavy-load crossover stayed near 17 MHz, and 120 kOhm's zero lifted
+       the light-load crossover toward the sa and da poles
+     - 150 fF with 60 kOhm, as in the phase-margin row above (100 fF with 60 kOhm gave
+       49.0 deg at tt and was not run at the other corners)
 
 6. col_amp layout
 =================
