@@ -71,7 +71,8 @@ namespace eval noise {
 
 # wrdata puts vector names with spaces in the header (the resistor parts read
 # "..._body 1/f noise") and repeats a few part names, so the header is rebuilt
-# and the table is cut to the scale, the total and one column a device.
+# and the table is cut to the scale, the total and one column a device, with
+# one more column a device for its 1/f parts.
 proc noise::device_table {folder name} {
     set source [file join $folder $name.txt]
     if {![file readable $source]} {
@@ -114,9 +115,22 @@ proc noise::device_table {folder name} {
         }
     }
 
+    # each kept device's 1/f parts, added in quadrature into one column
+    set flicker [dict create]
+    for {set index 1} {$index < [llength $names]} {incr index} {
+        set vector [lindex $names $index]
+        foreach device [lrange $kept 1 end] {
+            if {[string first "${device}_" $vector] == 0 && [regexp {_flicker$|1/f} $vector]} {
+                dict lappend flicker $device $index
+                break
+            }
+        }
+    }
+    set parts [dict keys $flicker]
+
     set target [file join $folder ${name}_devices.txt]
     set output [open $target w]
-    puts $output [join $kept " "]
+    puts $output [join [concat $kept [lmap device $parts {string cat $device _flicker}]] " "]
     set row 1
     while {[gets $channel line] >= 0} {
         incr row
@@ -130,6 +144,13 @@ proc noise::device_table {folder name} {
         set selected {}
         foreach index $keep {
             lappend selected [lindex $values $index]
+        }
+        foreach device $parts {
+            set power 0.0
+            foreach index [dict get $flicker $device] {
+                set power [expr {$power + [lindex $values $index] ** 2}]
+            }
+            lappend selected [expr {sqrt($power)}]
         }
         puts $output [join $selected " "]
     }
@@ -217,7 +238,11 @@ proc noise::referred {low middle high gain kelvin} {
     set each {}
     foreach device [devices $low] {
         set power [expr {[weighted $low $middle $high $device $order] ** 2}]
-        lappend each [list $device [expr {1e6 * sqrt($power) / $gain}]]
+        set flicker 0.0
+        if {[dict exists $low ${device}_flicker]} {
+            set flicker [expr {1e6 * [weighted $low $middle $high ${device}_flicker $order] / $gain}]
+        }
+        lappend each [list $device [expr {1e6 * sqrt($power) / $gain}] $flicker]
         set block other_uv
         foreach {name pattern} $blocks {
             if {[string match -nocase $pattern $device]} {
@@ -239,4 +264,127 @@ proc noise::device_name {column} {
     regsub {^onoise_} $column {} name
     regsub {\.n?sg13_\w+$} $name {} name
     return $name
+}
+
+# -----------------------------------------------------------------------------
+# Budget by device
+# -----------------------------------------------------------------------------
+
+# MOS devices of every subcircuit in a netlist text, and its subcircuit
+# instances: dict of subcircuit -> {devices {name key ...} instances {name cell ...}}.
+# A device's key is its model, gate, bulk, length and its two channel ends in
+# either order, so the fingers that an extraction draws as devices of their
+# own share the key of the schematic's device.
+proc noise::circuit {text} {
+    regsub -all {\n\+} $text " " text
+    set cells [dict create {} {devices {} instances {}}]
+    set cell {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set cells $cell {devices {} instances {}}
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set cell {}
+            continue
+        }
+        if {![string match x* [lindex $words 0]]} {
+            continue
+        }
+        set plain [lsearch -all -inline -not -glob $words *=*]
+        set model [lindex $plain end]
+        if {[regexp {^sg13_(lv|hv)_[np]mos$} $model]} {
+            if {[llength $plain] != 6} {
+                error "MOS line with [llength $plain] terminals and names, not 6: $line"
+            }
+            lassign $words name drain gate source bulk
+            set length ?
+            foreach word $words {
+                if {[regexp {^l=([0-9.e+-]+)(u|n)?$} $word -> number unit]} {
+                    set length [format %.4g [expr {$number * ($unit eq "n" ? 1e-3 : ($unit eq "u" ? 1 : 1e6))}]]
+                }
+            }
+            set key [list $model $gate $bulk $length [lsort [list $drain $source]]]
+            dict with cells $cell {
+                lappend devices $name $key
+            }
+        } else {
+            dict with cells $cell {
+                lappend instances [lindex $words 0] $model
+            }
+        }
+    }
+    return $cells
+}
+
+# Device path -> name for the budget, for every MOS device under the top
+# level. Fingers take the name of the schematic device with their key, where
+# the schematic netlist of their cell is given in schematics (cell -> text),
+# and otherwise the name of their first finger.
+proc noise::device_groups {text {schematics {}}} {
+    set cells [circuit $text]
+    set names [dict create]
+    dict for {cell body} $schematics {
+        set found [circuit $body]
+        if {[dict exists $found [string tolower $cell] devices]} {
+            foreach {name key} [dict get $found [string tolower $cell] devices] {
+                if {![dict exists $names [string tolower $cell] $key]} {
+                    dict set names [string tolower $cell] $key $name
+                }
+            }
+        }
+    }
+    set groups [dict create]
+    set pending [list {} {}]
+    for {set count 0} {[llength $pending] > 0 && $count < 100000} {incr count} {
+        set pending [lassign $pending path cell]
+        if {![dict exists $cells $cell]} {
+            continue
+        }
+        set prefix [expr {$path eq "" ? "" : "$path."}]
+        set first [dict create]
+        foreach {name key} [dict get $cells $cell devices] {
+            if {[dict exists $names $cell $key]} {
+                set group $prefix[dict get $names $cell $key]
+            } elseif {[dict exists $first $key]} {
+                set group [dict get $first $key]
+            } else {
+                set group $prefix$name
+                dict set first $key $group
+            }
+            dict set groups $prefix$name $group
+        }
+        foreach {name child} [dict get $cells $cell instances] {
+            lappend pending $prefix$name $child
+        }
+    }
+    return $groups
+}
+
+# Contributions by device, the fingers of one device added in quadrature:
+# a list of {name total 1/f white} in uV rms, largest first. devices is the
+# list that noise::referred returns, groups the map of noise::device_groups.
+proc noise::budget {devices groups} {
+    set sums [dict create]
+    foreach entry $devices {
+        lassign $entry column total flicker
+        regsub {^[a-z]\.} [device_name $column] {} path
+        set name [expr {[dict exists $groups $path] ? [dict get $groups $path] : $path}]
+        if {![dict exists $sums $name]} {
+            dict set sums $name {0.0 0.0}
+        }
+        lassign [dict get $sums $name] power part
+        dict set sums $name [list [expr {$power + $total ** 2}] [expr {$part + $flicker ** 2}]]
+    }
+    set budget {}
+    dict for {name pair} $sums {
+        lassign $pair power part
+        lappend budget [list $name [expr {sqrt($power)}] [expr {sqrt($part)}] [expr {sqrt(max(0.0, $power - $part))}]]
+    }
+    return [lsort -real -decreasing -index 1 $budget]
 }

@@ -18,6 +18,21 @@ if {[catch {
     }
     set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
     set result [noise::referred $low $middle $high $gain $kelvin]
+
+    # fingers of an extracted device under their schematic name
+    set text ""
+    foreach path [list [file join $folder noise.sp] $env(SIGNOFF_NETLIST)] {
+        set channel [open $path r]
+        append text [read $channel] "\n"
+        close $channel
+    }
+    set schematics [dict create]
+    foreach path [glob -nocomplain [file join $noise::root build netlist *.spice]] {
+        set channel [open $path r]
+        dict set schematics [file rootname [file tail $path]] [read $channel]
+        close $channel
+    }
+    set budget [noise::budget [dict get $result devices] [noise::device_groups $text $schematics]]
 } message]} {
     measure::fail "noise bench: $message"
 }
@@ -32,11 +47,16 @@ dict for {name value} $result {
     }
 }
 
-# five largest devices
+# budget by device, fingers added; the five largest are figures too
+puts "noise: budget by device after the CMS weighting, fingers of a device added, in uV rms: total, 1/f part, white part"
 set rank 0
-foreach pair [lrange [dict get $result devices] 0 4] {
-    lassign $pair device value
+foreach entry $budget {
+    lassign $entry device total flicker white
     incr rank
-    puts [format "noise: device %d is %s with %.3g uV rms" $rank [noise::device_name $device] $value]
-    measure::figure device${rank}_uv $value
+    if {$rank <= 5} {
+        measure::figure device${rank}_uv $total
+    }
+    if {$total >= 0.5} {
+        puts [format "noise: budget %-24s %6.2f %6.2f %6.2f" $device $total $flicker $white]
+    }
 }

@@ -237,12 +237,12 @@ test order-wrong-mean {the high-band mean rejects a wrong order too} -body {
 
 set cases [file join $here cases]
 
-test device-table {spaced part names are joined and part columns dropped} -body {
+test device-table {spaced part names are joined, part columns dropped and the 1/f parts kept in one column a device} -body {
     set folder [makeDirectory noise_raw]
     file copy -force [file join $cases noise_raw.txt] $folder
     set table [noise::device_table $folder noise_raw]
     lsort [lsearch -all -inline -not -exact [dict keys $table] _scale]
-} -result {frequency onoise_n.xpixel.xm1.nsg13_hv_pmos onoise_r.xdut.xbias.xr1 onoise_spectrum}
+} -result {frequency onoise_n.xpixel.xm1.nsg13_hv_pmos onoise_n.xpixel.xm1.nsg13_hv_pmos_flicker onoise_r.xdut.xbias.xr1 onoise_r.xdut.xbias.xr1_flicker onoise_spectrum}
 
 test device-table-values {the kept columns keep their values} -body {
     set folder [makeDirectory noise_raw]
@@ -282,5 +282,67 @@ test plan-no-cycle {a deck without a clock cycle fails} -body {
 test plan-missing {a missing file fails} -body {
     noise::plan [file join $cases no_such.sv] [file join $cases plan_clock.sp]
 } -returnCodes error -match glob -result {no file at *}
+
+test device-table-flicker {the 1/f parts of a device are added in quadrature into one column} -body {
+    set folder [makeDirectory noise_raw]
+    file copy -force [file join $cases noise_raw.txt] $folder
+    set table [noise::device_table $folder noise_raw]
+    list [format %.4g [lindex [dict get $table onoise_n.xpixel.xm1.nsg13_hv_pmos_flicker] 0]] \
+        [format %.4g [lindex [dict get $table onoise_r.xdut.xbias.xr1_flicker] 0]] [noise::devices $table]
+} -result {2.828e-06 1e-06 {onoise_r.xdut.xbias.xr1 onoise_n.xpixel.xm1.nsg13_hv_pmos}}
+
+# An extracted amplifier: M1 drawn as two fingers, one with its channel ends
+# swapped, M2 as one, and a device the schematic does not have
+set extracted {
+.subckt amp d1 d2 g1 g2 s b
+X0 d1 g1 s b sg13_lv_pmos w=5u l=0.44u
+X1 s g1 d1 b sg13_lv_pmos w=5u l=440n
+X2 d2 g2 s b sg13_lv_pmos w=5u l=0.44u
+X3 d2 d2 b b sg13_lv_nmos w=1u l=1u
+X4 d2 d2 b b sg13_lv_nmos w=1u l=1u
+.ends
+xdut a b c d e f amp
+}
+set schematic {
+.subckt amp d1 d2 g1 g2 s b
+XM1 d1 g1 s b sg13_lv_pmos w=10u l=0.44u ng=2 m=1
+XM2 d2 g2 s b sg13_lv_pmos w=5u l=0.44u ng=1 m=1
+.ends
+}
+
+test groups-fingers {fingers take the schematic name, a device the schematic lacks its first finger's} -body {
+    set groups [noise::device_groups $extracted [dict create amp $schematic]]
+    lmap path {xdut.x0 xdut.x1 xdut.x2 xdut.x3 xdut.x4} {dict get $groups $path}
+} -result {xdut.xm1 xdut.xm1 xdut.xm2 xdut.x3 xdut.x3}
+
+test groups-no-schematic {without a schematic the fingers take their first finger's name} -body {
+    set groups [noise::device_groups $extracted]
+    lmap path {xdut.x0 xdut.x1 xdut.x2} {dict get $groups $path}
+} -result {xdut.x0 xdut.x0 xdut.x2}
+
+test groups-garbled {a MOS line cut short fails} -body {
+    noise::device_groups ".subckt amp a b\nX0 a b sg13_lv_pmos w=1u l=1u\n.ends\nxdut a b amp\n"
+} -returnCodes error -match glob -result {MOS line with 4 *}
+
+test budget-fingers {two fingers of 3 uV add to 4.24 uV, their 1/f parts likewise} -body {
+    set groups [noise::device_groups $extracted [dict create amp $schematic]]
+    set devices {
+        {onoise_n.xdut.x0.nsg13_lv_pmos 3.0 3.0}
+        {onoise_n.xdut.x1.nsg13_lv_pmos 3.0 0.0}
+        {onoise_n.xdut.x2.nsg13_lv_pmos 5.0 4.0}
+    }
+    lmap entry [noise::budget $devices $groups] {
+        list [lindex $entry 0] {*}[lmap value [lrange $entry 1 end] {format %.3f $value}]
+    }
+} -result {{xdut.xm2 5.000 4.000 3.000} {xdut.xm1 4.243 3.000 3.000}}
+
+test budget-order {the larger device leads whichever comes first} -body {
+    set groups [noise::device_groups $extracted [dict create amp $schematic]]
+    set devices {
+        {onoise_n.xdut.x2.nsg13_lv_pmos 1.0 1.0}
+        {onoise_n.xdut.x0.nsg13_lv_pmos 2.0 1.0}
+    }
+    lmap entry [noise::budget $devices $groups] {lindex $entry 0}
+} -result {xdut.xm1 xdut.xm2}
 
 cleanupTests
