@@ -65,6 +65,7 @@ module seq_tb;
     always @(cms[k]) $fdisplay(log, "edge s%0d %b %0.3f", k, cms[k], $realtime);
   end
   always @(busy) $fdisplay(log, "edge busy %b %0.3f", busy, $realtime);
+  always @(clamp) $fdisplay(log, "edge clamp %b %0.3f", clamp, $realtime);
 
   // The ADC takes its sample as the strobe falls
   logic sample_before = 1'b0;

@@ -15,7 +15,7 @@ namespace eval seq {
     variable output_gap 2
 
     variable lines     {{8 64} {8 16} {4 64} {4 16} {2 64} {2 16}}
-    variable signals   {s0 s1 s2 s3 s4 s5 s6 s7 s8 sample busy}
+    variable signals   {s0 s1 s2 s3 s4 s5 s6 s7 s8 clamp sample busy}
     variable tolerance 0.5e-3
 }
 
@@ -98,6 +98,14 @@ proc seq::plan {order gain span} {
             }
         }
     }
+
+    # The output clamp must hold the amplifier output through every reset
+    # hold and be released before the transfer. It is enabled with the first
+    # reset sample and released one cycle after the track switch opens on
+    # the last, ahead of that slot's first share.
+    set reset_tracks [lrange [dict get $plan s0] 0 $order-1]
+    dict set plan clamp  [list [list [lindex $reset_tracks 0 0] [expr {[lindex $reset_tracks end 1] + 1}]]]
+
     dict set plan s7     [list [list $output_gap $signal_end]]
     dict set plan s6     [list [list [expr {$signal_end + $output_gap}] $span]]
     dict set plan sample [list [list [expr {$signal_end + $subtract}] $length]]
@@ -170,7 +178,7 @@ proc seq::read_log {path} {
                     amend log strobes $record $where
                 }
             }
-            {^edge (s[0-8]|sample|busy) ([01xz]) (\S+)$} {
+            {^edge (s[0-8]|clamp|sample|busy) ([01xz]) (\S+)$} {
                 lassign $match - name value time
                 dict lappend edges $name [list [number $time $where] $value]
             }
@@ -350,6 +358,12 @@ proc seq::judge {path {expected {}}} {
         error "[file tail $path] holds the lines {$found}, not {$expected}"
     }
 
+    foreach name $signals {
+        if {![dict exists $log edges $name]} {
+            error "[file tail $path] has no edge of $name"
+        }
+    }
+
     set failures {}
     set switch_windows [dict create]
     foreach name {s0 s1 s2 s3 s4 s5 s6 s7 s8} {
@@ -366,10 +380,9 @@ proc seq::judge {path {expected {}}} {
         # Stimulus must follow the plan, or the judgement means nothing
         check_levels $label $levels [dict get $plan slots] $zero $period $order
 
-        # switch, strobe and busy windows
+        # switch, clamp, strobe and busy windows
         foreach name $signals {
-            set edges [expr {[dict exists $log edges $name] ? [dict get $log edges $name] : {}}]
-            lassign [seen $edges $zero $period $span] windows unknown
+            lassign [seen [dict get $log edges $name] $zero $period $span] windows unknown
             if {$unknown} {
                 lappend failures "$label $name: x or z during the line"
             }

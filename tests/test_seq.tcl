@@ -6,6 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
 source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl cms.tcl]
 source [file join $here .. tcl seq.tcl]
@@ -39,6 +40,7 @@ set o2g16 {
     s6     {{252 320}}
     s7     {{2 250}}
     s8     {}
+    clamp  {{90 130}}
     sample {{265 305}}
     busy   {{0 305}}
 }
@@ -62,6 +64,49 @@ test plan-o8g64-length {an order-8 gain-64 line is 1358 cycles, the strobe its l
     set plan [seq::plan 8 64 1400]
     list [dict get $plan length] [dict get $plan windows sample] [llength [dict get $plan windows s0]]
 } -result {1358 {{1318 1358}} 16}
+
+test plan-o8g64-clamp {the clamp holds from the first reset slot to a cycle after the last reset track} -body {
+    dict get [seq::plan 8 64 1400] windows clamp
+} -result {{130 664}}
+
+test plan-o4g16-clamp {the clamp window at order 4 and gain 16} -body {
+    dict get [seq::plan 4 16 420] windows clamp
+} -result {{90 180}}
+
+test plan-clamp-covers {at every line of the bench the clamp covers each reset hold and track and ends before the transfer} -body {
+    set wrong {}
+    foreach line $seq::lines {
+        lassign $line order gain
+        set plan [seq::plan $order $gain 2000]
+        set clamp [dict get $plan windows clamp]
+        lassign [lindex $clamp 0] begin end
+        set resets [lsearch -all -inline -index 0 [dict get $plan slots] reset]
+        set starts [lmap slot $resets {lindex $slot 2}]
+
+        # reset holds and tracks start on a reset slot start
+        set holds {}
+        foreach name {s0 s1 s2 s3 s4} {
+            foreach window [dict get $plan windows $name] {
+                if {[lindex $window 0] in $starts} {
+                    lappend holds $window
+                }
+            }
+        }
+        if {[llength $clamp] != 1 || [llength $holds] != 2 * $order || $begin != [lindex $starts 0]} {
+            lappend wrong "o${order}g$gain: clamp $clamp over [llength $holds] holds"
+            continue
+        }
+        foreach hold $holds {
+            if {[lindex $hold 1] >= $end} {
+                lappend wrong "o${order}g$gain: hold $hold outlasts the clamp $clamp"
+            }
+        }
+        if {$end >= [lindex $resets end 3]} {
+            lappend wrong "o${order}g$gain: clamp $clamp reaches the transfer"
+        }
+    }
+    set wrong
+} -result {}
 
 test plan-short-span {a span shorter than the line fails} -body {
     seq::plan 2 16 300
@@ -257,6 +302,44 @@ test judge-levels-close {levels too close for a slip to show fail} -body {
     seq::judge [write_log close.log $o2g16 levels \
         {reset 0 0.417 90 115 reset 1 0.420 115 140 signal 0 0.624 200 225 signal 1 0.573 225 250}] {{2 16}}
 } -returnCodes error -match glob -result {*levels 0.4170 and 0.4200 V lie too close*}
+
+# -----------------------------------------------------------------------------
+# Judge on the case logs of one order-2 gain-16 line
+# -----------------------------------------------------------------------------
+
+# A case log with rows replaced, written to the test folder
+proc case_variant {name case rows} {
+    set channel [open [file join $::cases $case] r]
+    set text [read $channel]
+    close $channel
+    return [makeFile [string trimright [string map $rows $text] "\n"] $name]
+}
+
+test case-planned {the planned line, clamp included, has no failure} -body {
+    seq::judge [file join $cases seq_o2g16.log] {{2 16}}
+} -result {}
+
+test case-clamp-early {the clamp released 10 cycles before the last reset hold ends fails} -body {
+    seq::judge [file join $cases seq_clamp_early.log] {{2 16}}
+} -result {{o2g16 clamp: 1 high windows where the plan has 1; window 1 is 90 to 118 where the plan has 90 to 130 (cycles from the line start)}}
+
+test case-clamp-late {the clamp released one cycle late, with the first share, fails} -body {
+    seq::judge [case_variant clamp_late.log seq_o2g16.log \
+        {"edge clamp 0 2800.000\nedge s1 1 2820.000\n" "edge s1 1 2820.000\nedge clamp 0 2820.000\n"}] {{2 16}}
+} -match glob -result {{o2g16 clamp: * window 1 is 90 to 131 where the plan has 90 to 130*}}
+
+test case-clamp-unknown {a clamp that is x during the line fails} -body {
+    seq::judge [case_variant clamp_x.log seq_o2g16.log {"edge clamp 1 2000" "edge clamp x 2000"}] {{2 16}}
+} -match glob -result {{o2g16 clamp: x or z during the line} {o2g16 clamp: 0 high windows where the plan has 1*}}
+
+test case-clamp-missing {a log without the clamp column fails} -body {
+    seq::judge [case_variant clamp_missing.log seq_o2g16.log \
+        {"edge clamp 0 0.000\n" "" "edge clamp 1 2000.000\n" "" "edge clamp 0 2800.000\n" ""}] {{2 16}}
+} -returnCodes error -match glob -result {*has no edge of clamp}
+
+test case-clamp-garbled {a clamp row without its time fails} -body {
+    seq::judge [case_variant clamp_garbled.log seq_o2g16.log {"edge clamp 1 2000.000" "edge clamp 1"}] {{2 16}}
+} -returnCodes error -match glob -result {*is not understood: 'edge clamp 1'}
 
 # -----------------------------------------------------------------------------
 # Missing and garbled logs
