@@ -319,6 +319,10 @@ test case-planned {the planned line, clamp included, has no failure} -body {
     seq::judge [file join $cases seq_o2g16.log] {{2 16}}
 } -result {}
 
+test case-s8-closed {the transparent switch closed during the transfer fails, naming s8} -body {
+    seq::judge [file join $cases seq_s8_closed.log] {{2 16}}
+} -result {{o2g16 s8: 1 high windows where the plan has 0; window 1 is 160 to 190 where the plan has no window (cycles from the line start)}}
+
 test case-clamp-early {the clamp released 10 cycles before the last reset hold ends fails} -body {
     seq::judge [file join $cases seq_clamp_early.log] {{2 16}}
 } -result {{o2g16 clamp: 1 high windows where the plan has 1; window 1 is 90 to 118 where the plan has 90 to 130 (cycles from the line start)}}
