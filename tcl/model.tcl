@@ -10,6 +10,22 @@ namespace eval model {
     # sense-node span about the line's level that the pixel follower's
     # gain is fitted over
     variable pixel_window 0.02
+
+    # autozero release in cycles after the edge that takes start, by gain,
+    # as in rtl/cms_sequencer.sv
+    variable release {64 100 16 75}
+
+    # The column's settling is fitted from 100 ns after the release, past
+    # the release's kick on COL and the first staircase step of the line.
+    variable settling_skip 100e-9
+
+    # time constants searched, and the search's steps
+    variable settling_shortest 10e-9
+    variable settling_longest  10e-6
+    variable settling_steps    60
+
+    # levels read ahead of a clock edge, as the line bench reads them
+    variable lead 10e-9
 }
 
 # -----------------------------------------------------------------------------
@@ -93,8 +109,117 @@ proc model::holder {stair_result stair_expected dark_result dark_expected} {
 }
 
 # -----------------------------------------------------------------------------
-# Pixel follower
+# Pixel follower and column
 # -----------------------------------------------------------------------------
+
+# COL less the static follower, COL0 + g (FD - FD0), at one instant
+proc model::column_excess {table pixel time} {
+    lassign $pixel gain fd_level col_level
+    set static [expr {$col_level + $gain * ([measure::at $table v(fd) $time] - $fd_level)}]
+    return [expr {[measure::at $table v(col) $time] - $static}]
+}
+
+# Level and size of level + size exp(-(t - start) / tau) at one tau, by a
+# least-squares line, and the sum of the squared errors left
+proc model::exponential_line {times values start tau} {
+    set xs [lmap time $times {expr {exp(-($time - $start) / $tau)}}]
+    lassign [measure::line_fit $xs $values] size x_mean y_mean
+    set level [expr {$y_mean - $size * $x_mean}]
+    set error 0.0
+    foreach x $xs value $values {
+        set error [expr {$error + ($value - $level - $size * $x) ** 2}]
+    }
+    return [list $error $level $size]
+}
+
+# Least-squares fit of level + size exp(-(t - start) / tau): tau by a
+# golden-section search on its logarithm
+proc model::exponential_fit {times values start} {
+    variable settling_shortest
+    variable settling_longest
+    variable settling_steps
+    if {[llength $times] < 3 || [llength $times] != [llength $values]} {
+        error "an exponential fit needs at least three times and values of equal count"
+    }
+    set sorted [lsort -real $values]
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    if {$high - $low < 1e-6} {
+        error "the values move only [format %.3g [expr {1e6 * ($high - $low)}]] uV"
+    }
+
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {log($settling_shortest)}]
+    set b [expr {log($settling_longest)}]
+    set c [expr {$b - $ratio * ($b - $a)}]
+    set d [expr {$a + $ratio * ($b - $a)}]
+    set error_c [lindex [exponential_line $times $values $start [expr {exp($c)}]] 0]
+    set error_d [lindex [exponential_line $times $values $start [expr {exp($d)}]] 0]
+    for {set step 0} {$step < $settling_steps} {incr step} {
+        if {$error_c < $error_d} {
+            set b $d
+            set d $c
+            set error_d $error_c
+            set c [expr {$b - $ratio * ($b - $a)}]
+            set error_c [lindex [exponential_line $times $values $start [expr {exp($c)}]] 0]
+        } else {
+            set a $c
+            set c $d
+            set error_c $error_d
+            set d [expr {$a + $ratio * ($b - $a)}]
+            set error_d [lindex [exponential_line $times $values $start [expr {exp($d)}]] 0]
+        }
+    }
+
+    set tau [expr {exp(($a + $b) / 2.0)}]
+    if {$tau < 1.05 * $settling_shortest || $tau > $settling_longest / 1.05} {
+        error "no time constant from [format %.3g $settling_shortest] to [format %.3g $settling_longest] s fits"
+    }
+    lassign [exponential_line $times $values $start $tau] error level size
+    return [list $level $size $tau]
+}
+
+# Column settling after the autozero release: how far COL sits above the
+# static follower at the release, against where it sits at the holds, and
+# the time constant of its approach, fitted from skip after the release to
+# the end of the window
+proc model::column_settling {table pixel release end holds} {
+    variable settling_skip
+    variable lead
+    set scale [measure::column $table [dict get $table _scale]]
+    set times {}
+    set excess {}
+    foreach time $scale {
+        if {$time >= $release + $settling_skip && $time <= $end} {
+            lappend times $time
+            lappend excess [column_excess $table $pixel $time]
+        }
+    }
+    if {[llength $times] < 3} {
+        error "the line has fewer than three points from [format %.4g [expr {$release + $settling_skip}]] to [format %.4g $end] s"
+    }
+    if {[llength $holds] == 0} {
+        error "no hold to take the settled column from"
+    }
+    lassign [exponential_fit $times $excess $release] level size tau
+
+    set released [column_excess $table $pixel [expr {$release - $lead}]]
+    set settled [measure::mean [lmap hold $holds {column_excess $table $pixel [expr {$hold - $lead}]}]]
+    set settling [expr {$released - $settled}]
+    if {$size * $settling <= 0} {
+        error "COL settles by [format %.3f [expr {1e3 * $settling}]] mV from the release to the holds, but the fit after the release moves it by [format %.3f [expr {1e3 * $size}]] mV"
+    }
+    return [list $settling $tau]
+}
+
+# Autozero release of a line whose start is taken at first
+proc model::release_instant {first cycle gain} {
+    variable release
+    if {![dict exists $release $gain]} {
+        error "no autozero release for gain $gain"
+    }
+    return [expr {$first + [dict get $release $gain] * $cycle}]
+}
 
 # -----------------------------------------------------------------------------
 # Model run
@@ -147,6 +272,19 @@ proc model::hold_offset {model transistor} {
         set worst [expr {max($worst, abs($one - $other - $offset))}]
     }
     return [list $offset $worst]
+}
+
+# Largest difference between the model's held levels and the transistors',
+# nothing taken off
+proc model::hold_agreement {model transistor} {
+    if {[llength $model] != [llength $transistor] || [llength $model] == 0} {
+        error "the model held [llength $model] levels and the transistors [llength $transistor]"
+    }
+    set worst 0.0
+    foreach one $model other $transistor {
+        set worst [expr {max($worst, abs($one - $other))}]
+    }
+    return $worst
 }
 
 # Mean of a column between two points of the scale

@@ -32,6 +32,42 @@ proc step_table {size tau slew} {
     return [dict create _scale time time $times v(out) $values]
 }
 
+# Line from 5 to 9 us: FD ramps down at 20 mV/us through the follower
+# (g 0.7 about 0.68 V and 2.22 V), and COL sits settled + settling above it
+# up to the release at 6 us, then approaches settled with tau
+proc column_table {settling tau {settled 0.05e-3}} {
+    set times {}
+    set fd {}
+    set col {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {5e-6 + $i * 4e-9}]
+        set level [expr {0.68 - 20e-3 * ($t - 5e-6) / 1e-6}]
+        set excess [expr {$t < 6e-6 ? $settled + $settling : $settled + $settling * exp(-($t - 6e-6) / $tau)}]
+        lappend times $t
+        lappend fd $level
+        lappend col [expr {2.22 + 0.7 * ($level - 0.68) + $excess}]
+    }
+    return [dict create _scale time time $times v(fd) $fd v(col) $col]
+}
+
+# What column_settling must read: the excess 10 ns ahead of the release
+# less its mean 10 ns ahead of the holds
+proc column_expected {settling tau holds} {
+    set tail [measure::mean [lmap hold $holds {expr {exp(-($hold - 10e-9 - 6e-6) / $tau)}}]]
+    return [expr {$settling * (1.0 - $tail)}]
+}
+
+set pixel {0.7 0.68 2.22}
+set holds {7.5e-6 8.0e-6 8.5e-6}
+
+proc instants {first count step} {
+    set times {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend times [expr {$first + $i * $step}]
+    }
+    return $times
+}
+
 # -----------------------------------------------------------------------------
 # Amplifier
 # -----------------------------------------------------------------------------
@@ -102,6 +138,80 @@ test line-fit-short {two points are too few} -body {
 } -returnCodes error -match glob -result {*at least three*}
 
 # -----------------------------------------------------------------------------
+# Column settling after the autozero release
+# -----------------------------------------------------------------------------
+
+test release-instant {the release comes 100 cycles after the first edge at gain 64, 75 at gain 16} -body {
+    list [near [model::release_instant 4.02e-6 20e-9 64] 6.02e-6 1e-15] \
+         [near [model::release_instant 4.02e-6 20e-9 16] 5.52e-6 1e-15]
+} -result {1 1}
+
+test release-instant-gain {a gain the sequencer has no plan for fails} -body {
+    model::release_instant 4.02e-6 20e-9 32
+} -returnCodes error -match glob -result {*no autozero release for gain 32*}
+
+test exponential-fit-known {level 0.05 mV, size 1.3 mV and tau 400 ns come back} -body {
+    set times [instants 6.1e-6 150 4e-9]
+    set values [lmap t $times {expr {0.05e-3 + 1.3e-3 * exp(-($t - 6e-6) / 400e-9)}}]
+    lassign [model::exponential_fit $times $values 6e-6] level size tau
+    list [near $level 0.05e-3 1e-8] [near $size 1.3e-3 1e-7] [near $tau 400e-9 1e-9]
+} -result {1 1 1}
+
+test exponential-fit-ramp {a straight ramp has no time constant in the search and fails} -body {
+    set times [instants 6.1e-6 150 4e-9]
+    set values [lmap t $times {expr {1e-3 - 1e3 * ($t - 6e-6)}}]
+    model::exponential_fit $times $values 6e-6
+} -returnCodes error -match glob -result {*no time constant*}
+
+test exponential-fit-short {two points are too few} -body {
+    model::exponential_fit {6.1e-6 6.2e-6} {1e-3 0.9e-3} 6e-6
+} -returnCodes error -match glob -result {*at least three*}
+
+test column-settling-known {1.3 mV and 400 ns on a ramping sense node come back} -body {
+    lassign [model::column_settling [column_table 1.3e-3 400e-9] $pixel 6e-6 6.6e-6 $holds] settling tau
+    list [near $settling [column_expected 1.3e-3 400e-9 $holds] 1e-6] [near $tau 400e-9 8e-9]
+} -result {1 1}
+
+test column-settling-double-tau {twice the time constant reads twice} -body {
+    lassign [model::column_settling [column_table 1.3e-3 800e-9] $pixel 6e-6 6.6e-6 $holds] settling tau
+    list [near $settling [column_expected 1.3e-3 800e-9 $holds] 1e-6] [near $tau 800e-9 16e-9]
+} -result {1 1}
+
+test column-settling-sign {a column below its level reads negative} -body {
+    lassign [model::column_settling [column_table -1.3e-3 400e-9] $pixel 6e-6 6.6e-6 $holds] settling tau
+    list [near $settling [column_expected -1.3e-3 400e-9 $holds] 1e-6] [near $tau 400e-9 8e-9]
+} -result {1 1}
+
+test column-settling-follower {a follower gain other than the line's leaves the ramp in and misreads} -body {
+    lassign [model::column_settling [column_table 1.3e-3 400e-9] {0.6 0.68 2.22} 6e-6 6.6e-6 $holds] settling tau
+    near $settling [column_expected 1.3e-3 400e-9 $holds] 0.1e-3
+} -result 0
+
+test column-settling-flat {a column that has settled before the release fails} -body {
+    model::column_settling [column_table 0.0 400e-9] $pixel 6e-6 6.6e-6 $holds
+} -returnCodes error -match glob -result {*move only*}
+
+test column-settling-against {a column that moves away from the held level after the release fails} -body {
+    set table [column_table 1.3e-3 400e-9]
+    dict set table v(col) [lmap t [dict get $table time] col [dict get $table v(col)] {
+        expr {$t < 6e-6 ? $col : $col - 2.6e-3 * exp(-($t - 6e-6) / 400e-9)}
+    }]
+    model::column_settling $table $pixel 6e-6 6.6e-6 $holds
+} -returnCodes error -match glob -result {*but the fit after the release moves it*}
+
+test column-settling-no-col {a line without COL fails} -body {
+    model::column_settling [dict remove [column_table 1.3e-3 400e-9] v(col)] $pixel 6e-6 6.6e-6 $holds
+} -returnCodes error -match glob -result {no column v(col)*}
+
+test column-settling-late {a release after the line's end fails} -body {
+    model::column_settling [column_table 1.3e-3 400e-9] $pixel 9.5e-6 9.9e-6 $holds
+} -returnCodes error -match glob -result {*fewer than three points*}
+
+test column-settling-no-holds {no hold to settle at fails} -body {
+    model::column_settling [column_table 1.3e-3 400e-9] $pixel 6e-6 6.6e-6 {}
+} -returnCodes error -match glob -result {*no hold*}
+
+# -----------------------------------------------------------------------------
 # Model run
 # -----------------------------------------------------------------------------
 
@@ -139,6 +249,22 @@ test hold-offset-sign {a model below the transistors gives a negative offset} -b
 
 test hold-offset-count {a missing hold fails} -body {
     model::hold_offset {0.40 0.50} {0.40 0.50 0.60}
+} -returnCodes error -match glob -result {*held 2 levels*}
+
+test hold-agreement-last {the largest difference is found at the end} -body {
+    near [model::hold_agreement {0.401 0.502 0.6035} {0.40 0.50 0.60}] 0.0035 1e-12
+} -result 1
+
+test hold-agreement-first {the largest difference is found at the start} -body {
+    near [model::hold_agreement {0.4035 0.502 0.601} {0.40 0.50 0.60}] 0.0035 1e-12
+} -result 1
+
+test hold-agreement-below {a model below the transistors counts by its size, nothing taken off} -body {
+    near [model::hold_agreement {0.316 0.42} {0.40 0.50}] 0.084 1e-12
+} -result 1
+
+test hold-agreement-count {a missing hold fails} -body {
+    model::hold_agreement {0.40 0.50} {0.40 0.50 0.60}
 } -returnCodes error -match glob -result {*held 2 levels*}
 
 test mean-between-known {mean of a ramp over its middle} -body {
