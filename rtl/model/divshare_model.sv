@@ -16,7 +16,7 @@ module divshare_model (
   output real        out
 );
 
-  pixel_sf_model   pixel  (.fd(fd), .col(col));
+  pixel_sf_model   pixel  (.fd(fd), .az(az), .col(col));
   col_amp_model    amp    (.az(az), .g64(g64), .in(col), .out(aout));
   cms_net_model    net    (.s(cms), .in(aout), .vcm(vcm), .out(x));
   out_buffer_model buffer (.in(x), .out(out));
