@@ -133,6 +133,14 @@ if {[catch {
     lassign [model::window [dict get $pixel [dict get $pixel _scale]] [dict get $pixel v(col)] \
                  $fd_mean $model::pixel_window] levels columns
     lassign [measure::line_fit $levels $columns] pixel_gain fd_level col_level
+
+    # column settling from the autozero release to the first track
+    set cycle [measure::param $params cycle]
+    set first [expr {[measure::param $params zero] - $cycle}]
+    set release [model::release_instant $first $cycle 64]
+    set first_track [expr {$first + [dict get $measure::plan 64 setup] * $cycle - $model::lead}]
+    lassign [model::column_settling $table(line) [list $pixel_gain $fd_level $col_level] $release $first_track \
+                 [measure::hold_instants $first $cycle 64 8]] column_settling column_tau
 } message]} {
     measure::fail "model bench, transistor line: $message"
 }
@@ -143,6 +151,7 @@ if {[catch {
 
 set parameters [dict create \
     pixel_gain $pixel_gain pixel_fd_level $fd_level pixel_col_level $col_level \
+    column_settling $column_settling column_tau $column_tau \
     amp_ratio16 $ratio16 amp_ratio64 $ratio64 \
     amp_gain_low_db $gain_low_db amp_gain_mid_db $gain_mid_db amp_gain_high_db $gain_high_db \
     amp_gbw $gbw amp_slew [expr {1e-6 * $slew}] amp_az_level $az_level amp_injection $injection \
@@ -161,6 +170,12 @@ if {[catch {
     set log [exec sh -c "cd [list $folder] && exec vvp -n model.vvp +waveform=fd.txt [join [model::plusargs $parameters]]" 2>@1]
     bench::write_file [file join $folder model.log] $log
     set model [model::read_log $log]
+
+    # the same line with a static column, for comparison
+    set static_parameters [dict replace $parameters column_settling 0.0]
+    set log [exec sh -c "cd [list $folder] && exec vvp -n model.vvp +waveform=fd.txt [join [model::plusargs $static_parameters]]" 2>@1]
+    bench::write_file [file join $folder model_static.log] $log
+    set static_model [model::read_log $log]
 } message]} {
     measure::fail "model bench, model run: $message"
 }
@@ -173,6 +188,10 @@ if {[catch {
     set held [concat [dict get $transistor reset] [dict get $transistor signal]]
     set model_held [lmap pair [dict get $model holds] {lindex $pair 1}]
     lassign [model::hold_offset $model_held $held] hold_offset hold_spread
+    set hold_agreement [model::hold_agreement $model_held $held]
+    set static_held [lmap pair [dict get $static_model holds] {lindex $pair 1}]
+    set static_agreement [model::hold_agreement $static_held $held]
+    lassign [model::hold_offset $static_held $held] static_offset
 } message]} {
     measure::fail "model bench: $message"
 }
@@ -182,20 +201,26 @@ set reference [dict get $transistor result]
 puts [format "model: order-8 gain-64 CMS result %.3f mV (model), %.3f mV (transistors: col_amp extracted, other blocks schematic)" \
     [expr {1e3 * $result}] [expr {1e3 * $reference}]]
 puts "model: kT/C drawn with seed 7; parameters in model_parameters.txt"
-puts "model: held levels are compared after their mean offset, which the column's drift after the autozero release makes and the static pixel model does not carry"
-measure::figure cms_error_mv        [expr {1e3 * abs($result - $reference)}]
-measure::figure model_result_mv     [expr {1e3 * $result}]
-measure::figure transistor_result_mv [expr {1e3 * $reference}]
-measure::figure hold_offset_mv      [expr {1e3 * $hold_offset}]
-measure::figure hold_spread_mv      [expr {1e3 * $hold_spread}]
-measure::figure gbw_mhz             [expr {1e-6 * $gbw}]
-measure::figure slew_v_per_us       [expr {1e-6 * $slew}]
-measure::figure settle_tau_ns       [expr {1e9 * $tau}]
-measure::figure open_loop_gain_db   $gain_mid_db
-measure::figure closed_loop_gain64  $gain64
-measure::figure closed_loop_gain16  $gain16
-measure::figure injection_mv        [expr {1e3 * $injection}]
-measure::figure holder_attenuation  $attenuation
-measure::figure holder_injection_mv [expr {1e3 * $holder_injection}]
-measure::figure buffer_gain         $buffer_gain
-measure::figure pixel_gain          $pixel_gain
+puts [format "model: held levels within %.2f mV of the transistors, %.2f mV with a static column (COL without its settling after the autozero release)" \
+    [expr {1e3 * $hold_agreement}] [expr {1e3 * $static_agreement}]]
+measure::figure cms_error_mv              [expr {1e3 * abs($result - $reference)}]
+measure::figure model_result_mv           [expr {1e3 * $result}]
+measure::figure transistor_result_mv      [expr {1e3 * $reference}]
+measure::figure hold_agreement_mv         [expr {1e3 * $hold_agreement}]
+measure::figure hold_offset_mv            [expr {1e3 * $hold_offset}]
+measure::figure hold_spread_mv            [expr {1e3 * $hold_spread}]
+measure::figure static_hold_agreement_mv  [expr {1e3 * $static_agreement}]
+measure::figure static_hold_offset_mv     [expr {1e3 * $static_offset}]
+measure::figure column_settling_mv        [expr {1e3 * $column_settling}]
+measure::figure column_tau_ns             [expr {1e9 * $column_tau}]
+measure::figure gbw_mhz                   [expr {1e-6 * $gbw}]
+measure::figure slew_v_per_us             [expr {1e-6 * $slew}]
+measure::figure settle_tau_ns             [expr {1e9 * $tau}]
+measure::figure open_loop_gain_db         $gain_mid_db
+measure::figure closed_loop_gain64        $gain64
+measure::figure closed_loop_gain16        $gain16
+measure::figure injection_mv              [expr {1e3 * $injection}]
+measure::figure holder_attenuation        $attenuation
+measure::figure holder_injection_mv       [expr {1e3 * $holder_injection}]
+measure::figure buffer_gain               $buffer_gain
+measure::figure pixel_gain                $pixel_gain
