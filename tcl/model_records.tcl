@@ -33,7 +33,8 @@ proc records::read_parameters {path} {
         }
         dict set parameters $name $value
     }
-    foreach name {pixel_gain amp_ratio16 amp_ratio64 amp_gain_mid_db amp_az_level amp_injection} {
+    foreach name {pixel_gain column_settling column_tau amp_ratio16 amp_ratio64 amp_gain_mid_db amp_az_level
+                  amp_injection} {
         if {![dict exists $parameters $name]} {
             error "$path has no $name"
         }
@@ -41,15 +42,17 @@ proc records::read_parameters {path} {
     return $parameters
 }
 
-# Sense-node steps that take the amplifier output from its released level to
-# the top of its full scale, in equal parts
+# Sense-node steps that take the amplifier output from its level after the
+# release, once the column has settled, to the top of its full scale, in
+# equal parts
 proc records::steps {parameters gain} {
     variable top
     variable points
     set ratio [dict get $parameters amp_ratio$gain]
     set open_loop [expr {10.0 ** ([dict get $parameters amp_gain_mid_db] / 20.0)}]
     set closed [expr {$ratio / (1.0 + (1.0 + $ratio) / $open_loop)}]
-    set start [expr {[dict get $parameters amp_az_level] + [dict get $parameters amp_injection]}]
+    set start [expr {[dict get $parameters amp_az_level] + [dict get $parameters amp_injection]
+                     + $closed * [dict get $parameters column_settling]}]
     if {$start >= $top} {
         error "the released output [format %.3f $start] V lies above the top of the full scale"
     }
@@ -98,8 +101,8 @@ proc records::run {run_folder run_name output} {
         "Model records" \
         "=============" \
         "" \
-        "The real-number model ran stepped lines over the whole amplifier output range, from its" \
-        "released level to [format %.2f $records::top] V, with its parameters from the model bench of $run_name" \
+        "The real-number model ran stepped lines over the whole amplifier output range, from its level" \
+        "after the release, once the column has settled, to [format %.2f $records::top] V, with its parameters from the model bench of $run_name" \
         "($run_folder), kT/C off. The table gives, for each gain and CMS order, the largest sense-node" \
         "step, the result's span and the nonlinearity against the least-squares line in percent of that" \
         "span. The specification's 0.1 % FS limit is written beside each as met or missed, although the" \
