@@ -172,6 +172,15 @@ test column-settling-known {1.3 mV and 400 ns on a ramping sense node come back}
     list [near $settling [column_expected 1.3e-3 400e-9 $holds] 1e-6] [near $tau 400e-9 8e-9]
 } -result {1 1}
 
+test column-settling-kick {a 1 mV kick of COL at the release, gone in 60 ns, stays out of the fit} -body {
+    set table [column_table 1.3e-3 400e-9]
+    dict set table v(col) [lmap t [dict get $table time] col [dict get $table v(col)] {
+        expr {$t < 6e-6 ? $col : $col - 1e-3 * exp(-($t - 6e-6) / 12e-9)}
+    }]
+    lassign [model::column_settling $table $pixel 6e-6 6.6e-6 $holds] settling tau
+    list [near $settling [column_expected 1.3e-3 400e-9 $holds] 1e-6] [near $tau 400e-9 8e-9]
+} -result {1 1}
+
 test column-settling-double-tau {twice the time constant reads twice} -body {
     lassign [model::column_settling [column_table 1.3e-3 800e-9] $pixel 6e-6 6.6e-6 $holds] settling tau
     list [near $settling [column_expected 1.3e-3 800e-9 $holds] 1e-6] [near $tau 800e-9 16e-9]
