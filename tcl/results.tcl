@@ -84,8 +84,24 @@ proc results::table {config path all_extracted} {
     return [join $out "\n"]
 }
 
+# Margin of the worst figure to its limit, in per cent of the limit: positive
+# while the row holds. A limit of 0 or a row with no figure has none.
+proc results::margin {limit worst} {
+    if {![regexp {^at (most|least) (\S+)$} $limit -> side bound] || ![string is double -strict $bound]} {
+        error "limit '$limit' is neither 'at most N' nor 'at least N'"
+    }
+    if {$worst eq "" || $bound == 0} {
+        return ""
+    }
+    if {![string is double -strict $worst]} {
+        error "worst figure '$worst' is not a number"
+    }
+    set margin [expr {100.0 * ($side eq "most" ? $bound - $worst : $worst - $bound) / abs($bound)}]
+    return [format %.1f $margin]
+}
+
 # The same table as an RST list-table for the datasheet, without the least
-# and greatest columns
+# and greatest columns, with the margin to each limit after the worst figure
 proc results::rst {table} {
     set lines [split [string trim $table] "\n"]
     if {[llength $lines] < 3 || ![string match "| Row |*" [lindex $lines 0]]} {
@@ -98,11 +114,19 @@ proc results::rst {table} {
         if {[llength $cells] != 9} {
             error "results line has [llength $cells] cells, not 9: $line"
         }
+        if {[lindex $cells 0] eq "Row"} {
+            set margin "Margin (%)"
+        } else {
+            set margin [margin [lindex $cells 1] [lindex $cells 2]]
+        }
         set first 1
         foreach index $keep {
             set cell [lindex $cells [expr {$index - 1}]]
             lappend out [expr {$first ? "   * - $cell" : "     - $cell"}]
             set first 0
+            if {$index == 3} {
+                lappend out "     - $margin"
+            }
         }
     }
     return [join $out "\n"]

@@ -42,11 +42,27 @@ test results-garbled {a file that is no sign-off table fails} -body {
     results::table $cases/results_config.toml $cases/results_config.toml 0
 } -returnCodes error -match glob -result {*is not a sign-off table}
 
-test results-rst {the datasheet table keeps row, limit, worst, unit, where, status and netlist} -body {
+test results-rst {the datasheet table keeps row, limit, worst, margin, unit, where, status and netlist} -body {
     set rst [results::rst [results::table $cases/results_config.toml $cases/results_table.md 0]]
     set lines [split $rst "\n"]
-    list [lindex $lines 0] [lindex $lines 3] [llength [lsearch -all $lines {   \* - *}]] [lindex $lines end]
-} -result {{.. list-table::} {   * - Row} 3 {     - schematic}}
+    list [lindex $lines 0] [lindex $lines 3] [lindex $lines 6] [llength [lsearch -all $lines {   \* - *}]] [lindex $lines end]
+} -result {{.. list-table::} {   * - Row} {     - Margin (%)} 3 {     - schematic}}
+
+test results-margin-most {a figure under its upper limit has a positive margin, over it a negative one} -body {
+    list [results::margin "at most 400" 358.4] [results::margin "at most 2" 2.5]
+} -result {10.4 -25.0}
+
+test results-margin-least {a figure over its lower limit has a positive margin, under it a negative one} -body {
+    list [results::margin "at least 60" 64.8] [results::margin "at least 100" 50]
+} -result {8.0 -50.0}
+
+test results-margin-none {a limit of 0 or a row not run has no margin} -body {
+    list [results::margin "at most 0" 0] [results::margin "at most 2" ""]
+} -result {{} {}}
+
+test results-margin-garbled {a limit or figure that cannot be read fails} -body {
+    list [catch {results::margin "within 2" 1}] [catch {results::margin "at most 2" abc}]
+} -result {1 1}
 
 test results-rst-short-line {a table line with a missing cell fails} -body {
     results::rst "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |\n|---|\n| a | b |"
