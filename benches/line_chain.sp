@@ -48,9 +48,9 @@ xcfd   fd 0 cparasitic c=1.5f
 xlsrst pix_rst rst_gate vdd vddh 0 level_shifter
 * long reset device: a short one leaks the sense node back up at 125 C
 xmrst  fd rst_gate fd_reset 0 sg13_hv_nmos w=0.3u l=2u ng=1 m=1
-* sense-node reset at the bottom of its 0.9 to 1.0 V range: at ss_hot 0.95 V
-* puts COL at 2.47 V, past the 2.4 V that the column source can hold
-vfdr   fd_reset 0 0.90
+* sense-node reset at 0.85 V: with the 4 um^2 follower and the long column
+* source, COL must stay near 2.3 V for the source to hold at 3.0 V
+vfdr   fd_reset 0 0.85
 
 * transfer: charge out of the sense node while pix_tx is high, amplitude
 * from the part's source

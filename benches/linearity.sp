@@ -11,7 +11,7 @@ divshare linearity bench: stepped DC sweep of the sense node at gain 16, cms_net
 .param release = 6u
 .param first   = 7u
 .param dwell   = 1.2u
-.param reset_level = 0.90
+.param reset_level = 0.85
 .param step_size   = 1m
 
 * -----------------------------------------------------------------------------

@@ -25,7 +25,7 @@ vhold   hold   0 0
 vholdn  hold_n 0 {vddh}
 xsource vddh col vbpc_col vbp_col hold hold_n col_source
 
-vfd   fd 0 0.9
+vfd   fd 0 0.85
 vsel  sel 0 0
 xpixel fd col sel vddh 0 pixel_sf
 xline  col 0 cparasitic c=2p

@@ -46,7 +46,7 @@ rclamp  clamp_source clamp 50
 * Sense node held at its reset level by a noiseless 1 TOhm, AC input through 1 pF
 * -----------------------------------------------------------------------------
 
-vfdr fd_reset 0 0.90
+vfdr fd_reset 0 0.85
 rfdr fd_reset fd 1T noisy=0
 vin  fd_ac 0 dc 0 ac 1
 xcin fd_ac fd cap_cmim w=25.8u l=25.8u
@@ -198,6 +198,22 @@ echo "gate_error_mv = $&gate_error"
 echo "sum_current_pa = $&sum_current"
 echo "out_level_v = $out_transient"
 echo "hold_level_v = $hold"
+
+* Column operating point: current, Vds - Vdsat margin and gm of the pixel
+* follower, its row select and the two column source devices
+set worst = 1e9
+foreach device xpixel.xm1 xpixel.xm2 xdut.xsource.xm1 xdut.xsource.xm2
+  let id = 1e6 * abs(@n.{$device}.nsg13_hv_pmos[ids])
+  let margin = 1000 * (abs(@n.{$device}.nsg13_hv_pmos[vds]) - abs(@n.{$device}.nsg13_hv_pmos[vdss]))
+  let gm = 1e6 * abs(@n.{$device}.nsg13_hv_pmos[gm])
+  echo "op $device: id_ua $&id margin_mv $&margin gm_us $&gm"
+end
+let source_margin = 1000 * min(abs(@n.xdut.xsource.xm1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsource.xm1.nsg13_hv_pmos[vdss]), abs(@n.xdut.xsource.xm2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsource.xm2.nsg13_hv_pmos[vdss]))
+let follower_gm = 1e6 * abs(@n.xpixel.xm1.nsg13_hv_pmos[gm])
+let col_level = v(col)
+echo "source_margin_mv = $&source_margin"
+echo "follower_gm_us = $&follower_gm"
+echo "col_level_v = $&col_level"
 
 * column gain at mid band
 ac lin 1 10k 10k

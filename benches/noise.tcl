@@ -120,7 +120,8 @@ set log [run noise [join [list $circuit \
     {*}$control \
     ".endc" \
     ".end"] "\n"]]
-foreach name {op_error_mv sum_error_mv held_error_mv gate_error_mv sum_current_pa out_level_v hold_level_v column_gain} {
+foreach name {op_error_mv sum_error_mv held_error_mv gate_error_mv sum_current_pa out_level_v hold_level_v
+        source_margin_mv follower_gm_us col_level_v column_gain} {
     measure::figure $name [value $log $name noise]
 }
 

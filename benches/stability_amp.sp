@@ -123,3 +123,17 @@ Rservo_filter_g64_heavy servo_g64_heavy_s servo_g64_heavy 1G
 Cservo_filter_g64_heavy servo_g64_heavy 0 1
 Rservo_g64_heavy servo_g64_heavy xg64_heavy.x 1T
 Rheld_g64_heavy vref_g64_heavy xg64_heavy.vrh 100Meg
+
+* -----------------------------------------------------------------------------
+* Starting point of the operating point
+* -----------------------------------------------------------------------------
+
+* With the 66/0.44 um input pair the servo's 1 TOhm path carries tens of pA
+* of gate current, and at ff_cold the gain-64 heavy case found no operating
+* point from scratch; it converges from the servo's target.
+.nodeset v(out_az_light)=0.35 v(xaz_light.x)=0.35
+.nodeset v(out_az_heavy)=0.35 v(xaz_heavy.x)=0.35
+.nodeset v(out_g16_light)={vo} v(xg16_light.x)=0.35 v(xg16_light.vrh)=0.35
+.nodeset v(out_g16_heavy)={vo} v(xg16_heavy.x)=0.35 v(xg16_heavy.vrh)=0.35
+.nodeset v(out_g64_light)={vo} v(xg64_light.x)=0.35 v(xg64_light.vrh)=0.35
+.nodeset v(out_g64_heavy)={vo} v(xg64_heavy.x)=0.35 v(xg64_heavy.vrh)=0.35

@@ -10,14 +10,14 @@
 
 set devices {
     MT    pmos  72    0.5   15  tail  VBP   VDD   VDD
-    M1    pmos  30    0.2   6   fl    vrh   tail  tail
-    M2    pmos  30    0.2   6   fr    X     tail  tail
+    M1    pmos  66    0.44  12  fl    vrh   tail  tail
+    M2    pmos  66    0.44  12  fr    X     tail  tail
     MN1   nmos  48    1     10  fl    VBN   VSS   VSS
     MN2   nmos  48    1     10  fr    VBN   VSS   VSS
     MC1   nmos  30    0.5   6   ol    VBNC  fl    VSS
     MC2   nmos  30    0.5   6   OUT   gbn   fr    VSS
-    MP1   pmos  12    0.5   4   pl    ol    VDD   VDD
-    MP2   pmos  12    0.5   4   pr    ol    VDD   VDD
+    MP1   pmos  18    0.75  6   pl    ol    VDD   VDD
+    MP2   pmos  18    0.75  6   pr    ol    VDD   VDD
     MPC1  pmos  45    0.5   9   ol    VBPC  pl    pl
     MPC2  pmos  45    0.5   9   OUT   gbp   pr    pr
     QT    pmos  5     0.5   1   tbn   VBP   VDD   VDD
@@ -67,10 +67,11 @@ set row {
     SFN SFP S16N S16P S64 SR SC SCR I1N I1P I2N I2P I3N I3P I4N I4P
 }
 
-# Capacitors: unit side, delay capacitor side (the booster capacitors are
-# sized where they are drawn)
+# Capacitors: unit side, delay capacitor side, held-reference trim side
+# (the booster capacitors are sized where they are drawn)
 set unit  5.16
 set delay 3.0
+set trim  5.0
 
 # Ports in the schematic's order
 set ports {VDD VSS IN OUT VREF VOREF VBP VBPC VBNC VBN AZ G64}
@@ -310,6 +311,14 @@ set delay_half [expr {$delay / 2.0}]
 unit_cap $delay_x $small_y $delay
 top_tap azd $delay_x [expr {$small_y + $delay_half - 0.2}]
 set via_x [side_tab [expr {$delay_x + $delay_half}] 1 $small_y]
+drop VSS $via_x $small_y
+
+# trim of the held reference, a fraction of a unit
+set trim_half [expr {$trim / 2.0}]
+set trim_x [expr {$delay_x + $delay_half + 6.0 + $trim_half}]
+unit_cap $trim_x $small_y $trim
+top_tap vrh $trim_x [expr {$small_y + $trim_half - 0.2}]
+set via_x [side_tab [expr {$trim_x + $trim_half}] 1 $small_y]
 drop VSS $via_x $small_y
 
 # =============================================================================

@@ -99,12 +99,12 @@ C {lab_pin.sym} 220 1730 0 1 {name=l46 lab=VDDH}
 C {lab_pin.sym} 220 1700 0 1 {name=l47 lab=h2}
 C {lab_pin.sym} 220 1760 0 1 {name=l48 lab=VBP_COL}
 T {unit pair cascode} 260 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 1730 0 0 {name=HS2 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1730 0 0 {name=HS2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 1730 0 0 {name=l49 lab=VBP_COL}
 C {lab_pin.sym} 640 1730 0 1 {name=l50 lab=VDDH}
 C {lab_pin.sym} 640 1700 0 1 {name=l51 lab=VDDH}
 C {lab_pin.sym} 640 1760 0 1 {name=l52 lab=h2}
-T {unit pair source} 680 1670 0 0 0.2 0.2 {}
+T {copy of the column source, 4/4 um} 680 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1730 0 0 {name=MS3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1730 0 0 {name=l53 lab=VBN}
 C {lab_pin.sym} 1060 1730 0 1 {name=l54 lab=VSS}

@@ -24,13 +24,13 @@ C {lab_pin.sym} 220 560 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 220 530 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 590 0 1 {name=l4 lab=tail}
 T {tail, 18 x the bias leg density: 90 uA} 260 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 560 0 0 {name=M1 l=0.2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 560 0 0 {name=M1 l=0.44u w=66u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 560 0 0 {name=l5 lab=vrh}
 C {lab_pin.sym} 640 560 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 640 530 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 640 590 0 1 {name=l8 lab=fl}
-T {input pair in its own n-well on tail, wide and short for gm with little gate area; gate on the held VREF} 680 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=M2 l=0.2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair in its own n-well on tail; W/L of 150 for gm, 29 um^2 a side for 1/f noise; gate on the held VREF} 680 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=M2 l=0.44u w=66u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 560 0 0 {name=l9 lab=X}
 C {lab_pin.sym} 1060 560 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 1060 530 0 1 {name=l11 lab=tail}
@@ -60,13 +60,13 @@ C {lab_pin.sym} 1060 760 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 1060 730 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 1060 790 0 1 {name=l28 lab=fr}
 T {output cascode, short to keep the fold pole high; low VGS also keeps Q2 saturated} 1100 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 760 0 0 {name=MP1 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 760 0 0 {name=MP1 l=0.75u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 760 0 0 {name=l29 lab=ol}
 C {lab_pin.sym} 1480 760 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1480 730 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1480 790 0 1 {name=l32 lab=pl}
-T {top mirror, 15 uA per branch; 12 um for a Vdsat that fits at 1.08 V} 1520 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=MP2 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top mirror, 15 uA per branch; W/L 24 for a Vdsat that fits at 1.08 V, 0.75 um long for 1/f noise} 1520 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 960 0 0 {name=MP2 l=0.75u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 960 0 0 {name=l33 lab=ol}
 C {lab_pin.sym} 220 960 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 220 930 0 1 {name=l35 lab=VDD}
@@ -317,7 +317,7 @@ T {ties the T node to VREF while amplifying, so SAZ sees no drain-source voltage
 C {sg13g2_pr/cap_cmim.sym} 1460 4880 0 0 {name=CH[67:0] model=cap_cmim w=5.16u l=5.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 4850 0 1 {name=l203 lab=vrh}
 C {lab_pin.sym} 1460 4910 0 1 {name=l204 lab=VSS}
-T {68 Cu, as on the summing node, so gate current droops both gates alike} 1520 4820 0 0 0.2 0.2 {}
+T {68 Cu and CHT, as on the summing node, so gate current droops both gates alike} 1520 4820 0 0 0.2 0.2 {}
 T {booster compensation} 40 5300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 5380 0 0 {name=CBN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 5350 0 1 {name=l207 lab=gbn}
@@ -327,3 +327,7 @@ C {sg13g2_pr/cap_cmim.sym} 620 5380 0 0 {name=CBP model=cap_cmim w=8u l=8u m=1 s
 C {lab_pin.sym} 620 5350 0 1 {name=l209 lab=gbp}
 C {lab_pin.sym} 620 5410 0 1 {name=l210 lab=VDD}
 T {same for the pMOS booster, referred to VDD like its cascode's source; 8 um keeps its crossover below the pole of pr} 680 5320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 5380 0 0 {name=CHT model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 5350 0 1 {name=l211 lab=vrh}
+C {lab_pin.sym} 1040 5410 0 1 {name=l212 lab=VSS}
+T {trim of the held reference: the 66/0.44 um pair leaks about 130 pA a gate at ff_hot, so vrh must match the summing node within a fraction of a unit} 1100 5320 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cascoded column current source, 5 uA from VDDH} 40 -420 0 0 0.4 0.4 {}
-T {W/L 8/2: about 0.25 V of saturation voltage at 5 uA, long for current noise} 240 -320 0 0 0.25 0.25 {}
+T {W/L 4/4: low gm at 5 uA for its thermal noise, 16 um^2 for 1/f; about 0.45 V of saturation voltage} 240 -320 0 0 0.25 0.25 {}
 T {cascode W/L 8/0.5: about 0.15 V, output resistance for a flat COL level} 240 -200 0 0 0.25 0.25 {}
 T {both copy the unit pair that bias_tree mirrors} 240 -180 0 0 0.25 0.25 {}
 C {iopin.sym} 60 -360 0 1 {name=p1 lab=VDDH}
@@ -14,7 +14,7 @@ C {ipin.sym} 60 -300 0 0 {name=p3 lab=VBPC}
 C {ipin.sym} 60 -270 0 0 {name=p4 lab=VBP}
 C {ipin.sym} 60 -240 0 0 {name=p5 lab=HOLD}
 C {ipin.sym} 60 -210 0 0 {name=p6 lab=HOLD_N}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -300 0 0 {name=M1 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -300 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -300 0 0 {name=l1 lab=vbh}
 C {lab_pin.sym} 240 -330 0 1 {name=l2 lab=VDDH}
 C {lab_pin.sym} 240 -270 0 1 {name=l3 lab=mid}
