@@ -16,7 +16,8 @@ SystemVerilog sequencer at 50 MHz times every switch through kit standard-cell b
 level shifters. There is no trim, so every offset is untrimmed.
 
 The amplifier's input pair takes VREF on its non-inverting gate through a switch that opens
-with autozero, onto 68 unit capacitors, as many as the summing node carries. The reference's
+with autozero, onto 68 unit capacitors and one fixed 5 x 5 um capacitor, which together match the
+capacitance of the summing node. The reference's
 noise and kT/C are then one constant over the line, which the subtraction removes, and the
 gate current of the two thin-oxide gates droops both alike. The column source's gate is held
 in the same way from the autozero release to the end of the line, so the bias tree's noise
@@ -122,7 +123,7 @@ The levels below are design values at 1.08 V and 3.0 V, the worst supplies.
    * - Node
      - Level
    * - sense-node reset (bench)
-     - 0.90 V
+     - 0.85 V
    * - VREF, summing node
      - 0.35 V
    * - VOREF, amplifier output reset
@@ -636,6 +637,7 @@ four feedback units form one common-centroid array of 4 x 17 units inside a ring
 on VSS, and the summing node is one TopMetal1 sheet over the active units. The input pair, the
 fold sinks and the top mirror are drawn as halves in ABBA order, and each gain booster sits
 beside the cascode it drives, with its compensation capacitor under it. The held reference's
-68 units and the autozero capacitor's 32 units are plain arrays.
+68 units and the autozero capacitor's 32 units are plain arrays, and the held reference's 5 x 5 um
+capacitor sits beside the autozero delay capacitor.
 
 .. image:: col_amp_layout.png

@@ -427,11 +427,14 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        expression, and pixel_sf's XM2 followed
      - the subcircuit is cut out line by line (bench::subckt), with tests for a later
        subcircuit that has an XM2
-   * - the model's held levels sit about 82 mV above the transistors' at tt
-     - the column keeps drifting by about 1.3 mV after the autozero release, which the static
-       pixel model does not carry
-     - open as a model limit; the held levels are compared after their mean offset, which
-       the subtraction removes from the CMS result
+   * - the model's held levels sat 84.0 mV below the transistors' at tt (87.1 mV at worst)
+     - COL was still settling by 1.32 mV when autozero released, and the static pixel model
+       did not carry it
+     - the pixel model carries the column's settling after the release (1.32 mV and 348 ns at
+       tt), measured from the transistor line by the model bench: the held levels then lie
+       within 3.76 mV with nothing subtracted (signoff sim at tt of commit 2226683, no
+       samples). The 4.3 mV spread left follows COL's unfinished recovery after each track
+       switch closes, which the model does not carry
 
 11. Sequencer bench
 ===================
@@ -447,3 +450,61 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        twice to move the bench's result by twice its 0.5 mV tolerance
      - the staircase was made for the 2 mV row of the cms bench
      - the sequencer bench keeps the pattern with every two levels at least 17 mV apart
+
+12. Noise toward the stretch row
+================================
+
+The stretch row asks for 30 uV rms at every corner, and stood at 38.8 uV at tt and 46.8 uV at
+ss_hot. Each attempt below was run with the noise bench at the corners named (signoff sim, no
+mismatch samples), with col_amp extracted where the text says so and from its schematic
+otherwise. The figures are estimates from .noise weighted by the CMS transfer function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt and figures
+     - What it showed
+     - Kept or not
+   * - 1: input pair 66/0.44 um (W/L kept, 4.8 times the area), pixel follower 4/1 um, row
+       select 2.5/0.45 um, column source and its replica 4/4 um, sense-node reset 0.85 V:
+       24.9 uV at tt and 29.6 uV at ss_hot (col_amp extracted)
+     - met at ss_hot by 1.3 %; the top mirror (8.3 uV a device at ss_hot) and the fold sinks
+       (7.7 uV a device) now stood beside the pair
+     - kept
+   * - 2: fold sinks 72/1.5 um and top mirror 18/0.75 um together: 29.0 uV at ss_hot
+       (schematic)
+     - gain64 3.85 % at ss_hot, open-loop gain 65 dB, a fold device 57 mV into triode; the
+       sinks at 1.5 um no longer match the 1 um leg in bias_tree that sets VBN, and that leg
+       also biases every other nMOS source of col_amp
+     - sinks back to 48/1 um
+   * - 3: top mirror 18/0.75 um alone, row select 4/0.45 um: 27.4 uV at ss_hot (schematic)
+     - gain64 1.87 % at ss_hot, the mirror's Vds - Vdsat margin better than at 12/0.5 um
+     - kept
+   * - 4: input pair 78/0.52 um: 26.5 uV at ss_hot and 27.7 uV at ff_hot against 27.4 and
+       28.2 uV at 66/0.44 um (schematic)
+     - at ff_hot the pair's white part rises to 7.6 uV a device, the shot noise of its gate
+       current, so more area buys little there while settle64 and the gate current grow
+     - not kept
+   * - 5: pixel follower at the same 4 um^2 but shorter, 6.3/0.63 um then 8/0.5 um: 27.1 uV at
+       ff_hot and 26.5 uV at ss_hot (schematic)
+     - a higher gm lowers the follower's white part and the column source's current noise
+       at COL
+     - 8/0.5 um kept
+   * - result, with the held reference's added capacitor below: 20.0 to 26.7 uV, worst at ff_hot, 22.6 uV
+       at tt (col_amp extracted, commit 145fa8b)
+     - the stretch row is met at every corner
+     - see the datasheet for the budget by device
+   * - with the 66/0.44 um pair the net summing-node current reached 1.09 pA at ff_hot and
+       0.67 pA at ff_cold against the 0.5 pA budget (gain bench, col_amp extracted)
+     - the pair's gate current grew with its area to about 130 pA a gate, and the held
+       reference's 68 units no longer matched the summing node closely enough
+     - a fixed 5x5 um capacitor CHT added on vrh: 0.095 pA at ff_hot, 0.04 pA at ff_cold (a
+       4x4 um one gave 0.39 pA)
+   * - the stability bench's main loop at gain 64 with the heavy load found no operating point
+       at ff_cold with the larger pair, and read a loop gain below one at 1 kHz
+     - the servo's 1 TOhm path carries the pair's gate current, and the operating point from
+       scratch failed over to a transient one
+     - nodesets at the servo's targets for every amplifier state; the same case then reads
+       104.7 deg, and tt is unchanged
+

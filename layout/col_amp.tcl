@@ -67,11 +67,12 @@ set row {
     SFN SFP S16N S16P S64 SR SC SCR I1N I1P I2N I2P I3N I3P I4N I4P
 }
 
-# Capacitors: unit side, delay capacitor side, held-reference trim side
+# Capacitors: unit side, delay capacitor side, side of the held reference's
+# fraction of a unit
 # (the booster capacitors are sized where they are drawn)
 set unit  5.16
 set delay 3.0
-set trim  5.0
+set match 5.0
 
 # Ports in the schematic's order
 set ports {VDD VSS IN OUT VREF VOREF VBP VBPC VBNC VBN AZ G64}
@@ -313,12 +314,12 @@ top_tap azd $delay_x [expr {$small_y + $delay_half - 0.2}]
 set via_x [side_tab [expr {$delay_x + $delay_half}] 1 $small_y]
 drop VSS $via_x $small_y
 
-# trim of the held reference, a fraction of a unit
-set trim_half [expr {$trim / 2.0}]
-set trim_x [expr {$delay_x + $delay_half + 6.0 + $trim_half}]
-unit_cap $trim_x $small_y $trim
-top_tap vrh $trim_x [expr {$small_y + $trim_half - 0.2}]
-set via_x [side_tab [expr {$trim_x + $trim_half}] 1 $small_y]
+# fraction of a unit on the held reference, matching the summing node
+set match_half [expr {$match / 2.0}]
+set match_x [expr {$delay_x + $delay_half + 6.0 + $match_half}]
+unit_cap $match_x $small_y $match
+top_tap vrh $match_x [expr {$small_y + $match_half - 0.2}]
+set via_x [side_tab [expr {$match_x + $match_half}] 1 $small_y]
 drop VSS $via_x $small_y
 
 # =============================================================================

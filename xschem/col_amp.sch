@@ -330,4 +330,4 @@ T {same for the pMOS booster, referred to VDD like its cascode's source; 8 um ke
 C {sg13g2_pr/cap_cmim.sym} 1040 5380 0 0 {name=CHT model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 5350 0 1 {name=l211 lab=vrh}
 C {lab_pin.sym} 1040 5410 0 1 {name=l212 lab=VSS}
-T {trim of the held reference: the 66/0.44 um pair leaks about 130 pA a gate at ff_hot, so vrh must match the summing node within a fraction of a unit} 1100 5320 0 0 0.2 0.2 {}
+T {fixed fraction of a unit on vrh: the 66/0.44 um pair leaks about 130 pA a gate at ff_hot, so vrh must match the extracted summing node within 1 %} 1100 5320 0 0 0.2 0.2 {}
