@@ -86,6 +86,7 @@ vstair stair 0 pwl(0 0
 + {signal4+61*cycle} {stair4_s2} {signal4+61*cycle+2n} {stair4_s3})
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm)

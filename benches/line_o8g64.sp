@@ -74,6 +74,7 @@ vstair stair 0 pwl(0 0
 + {signal+463*cycle} {stair_s6} {signal+463*cycle+2n} {stair_s7})
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm)

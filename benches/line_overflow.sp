@@ -54,6 +54,7 @@ iover fd 0 pwl(0 0 {on1} 0 {on1+10n} {overflow64} {off1} {overflow64} {off1+10n}
 + {on2} 0 {on2+10n} {overflow16})
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(busy) v(sample) v(out) v(adc) v(col) v(vddh) v(xdut.aout) v(xdut.x) v(xdut.vcm)
