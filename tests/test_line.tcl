@@ -29,9 +29,11 @@ proc near {value expected tolerance} {
 # holds 3 leaves the last hold out, holds 5 adds one in the second slot.
 # cms is the result that the network forms from what it held.
 # busy falls 100 ns after the strobe, and the column sits 0.9 V below VDDH at
-# the first reset hold and 1.1 V at the second (col_low swaps them).
+# the first reset hold and 1.1 V at the second (col_low swaps them). The
+# ADC load jumps by adc_step off its final value at the subtraction and
+# decays.
 proc line_table {args} {
-    array set option {offset 1e-3 adc_tau 50e-9 holds 4 vcm 0.70 col_low 0
+    array set option {offset 1e-3 adc_tau 50e-9 adc_step 0.185 holds 4 vcm 0.70 col_low 0
                       busy_from 1e-6 busy_to 7.2e-6 strobe 7.1e-6 cms -0.185
                       levels {0.40 0.45 0.62 0.60 0.58}}
     array set option $args
@@ -61,7 +63,7 @@ proc line_table {args} {
         set out [expr {$x + 1.0}]
         set settle [expr {min($t, $option(strobe) + 20e-9)}]
         set adc [expr {$t < $subtract ? $option(vcm) + 1.0 \
-                       : $result + 1.0 + 0.185 * exp(-($settle - $subtract) / $option(adc_tau))}]
+                       : $result + 1.0 + $option(adc_step) * exp(-($settle - $subtract) / $option(adc_tau))}]
         set s0 0.0
         set s1 0.0
         set s2 0.0
@@ -132,6 +134,15 @@ test line-adc-slow {an ADC load still moving at the strobe leaves the line incom
     set result [analysed adc_tau 1e-6]
     list [dict get $result complete] [expr {abs([dict get $result adc_error]) > 0.2e-3}]
 } -result {0 1}
+
+# The load leaves the 0.2 mV band for the last time 341.5 ns after the
+# subtraction at 6.04 us, 5.3816 us after busy rises; one that settles from
+# below must not count as settled at the subtraction.
+test line-adc-settled {the ADC load settles at the same time from above and from below} -body {
+    set above [dict get [analysed adc_step 0.185] settled]
+    set below [dict get [analysed adc_step -0.185] settled]
+    list [near $above 5.3816e-6 2e-9] [near $below 5.3816e-6 2e-9]
+} -result {1 1}
 
 # -----------------------------------------------------------------------------
 # Error paths
