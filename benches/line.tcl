@@ -9,11 +9,12 @@ source [file join $root tcl line.tcl]
 source [file join $root tcl overflow.tcl]
 
 # Each part starts from power-up. The order-8 line alone is the longest run,
-# so the gain-16 lines go in a second ngspice beside it.
-set parts {
+# so the gain-16 lines go in a second ngspice beside it, and the dark lines
+# of both modes in two more.
+set parts [concat {
     line_o8g64 {{o8g64 8 64 zero}}
     line_g16   {{first_o2g16 2 16 zero1} {o2g16 2 16 zero2} {o4g16 4 16 zero4}}
-}
+} $line::dark_parts]
 
 set line::vdd $env(SIGNOFF_VDD)
 
@@ -48,6 +49,12 @@ if {[catch {line::power [dict get $logs line_o8g64]} power]
     measure::fail "line bench: [expr {[info exists supplies] ? $supplies : $power}]"
 }
 line::report $figures
+if {[catch {
+    line::report_gain $figures {o8g64 o2g16}
+    line::report_dark $figures
+} message]} {
+    measure::fail "line bench: $message"
+}
 
 foreach {part modes} $overflow_parts {
     if {[catch {

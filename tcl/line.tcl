@@ -28,6 +28,17 @@ namespace eval line {
     variable floor   0.20
     variable ceiling 0.15
     variable vdd     1.08
+
+    # Dark lines, named dark_ and the label of the lit line of their mode.
+    # The order-2 one follows a dark line, as the lit one follows a lit line.
+    variable dark_parts {
+        line_dark_o8g64 {{dark_o8g64 8 64 zero}}
+        line_dark_o2g16 {{first_dark_o2g16 2 16 zero1} {dark_o2g16 2 16 zero2}}
+    }
+
+    # least column step a chain gain is read from; a lit line moves COL by
+    # about 3 mV at gain 64
+    variable least_step 0.5e-3
 }
 
 # Sampling instants: a bus switch opening while the track switch is closed
@@ -43,10 +54,11 @@ proc line::holds {table level from to} {
     return [lsort -real $found]
 }
 
-# Amplifier output ahead of each instant, the levels that the holders take
-proc line::levels {table times} {
+# Amplifier output ahead of each instant, the levels that the holders take,
+# or another node read the same way
+proc line::levels {table times {node v(xdut.aout)}} {
     variable lead
-    lmap time $times {measure::at $table v(xdut.aout) [expr {$time - $lead}]}
+    lmap time $times {measure::at $table $node [expr {$time - $lead}]}
 }
 
 # Figures of one line between its busy edges. The expected result takes the
@@ -76,6 +88,8 @@ proc line::one {table label order start strobe level planned} {
         }
     }
     set expected [measure::cms_expected $reset $signal]
+    set column [measure::cms_expected [levels $table [lrange $planned 0 $order-1] v(col)] \
+        [levels $table [lrange $planned $order end] v(col)]]
     set read [expr {$strobe - $lead}]
     set result [expr {[measure::at $table v(xdut.x) $read] - [measure::at $table v(xdut.vcm) $read]}]
     set error [expr {abs($result - $expected)}]
@@ -103,7 +117,7 @@ proc line::one {table label order start strobe level planned} {
     }
 
     set complete [expr {abs($held - $final) <= $adc_tolerance && $error <= $cms_limit}]
-    return [dict create label $label expected $expected result $result error $error \
+    return [dict create label $label expected $expected result $result error $error column $column \
         time [expr {$strobe - $start}] settled [expr {$settled - $start}] \
         adc_error [expr {$held - $final}] complete $complete \
         buffer_gain [expr {abs($step_in) > 1e-3 ? $step_out / $step_in : "none"}] \
@@ -143,7 +157,10 @@ proc line::analyse {table params {modes {}}} {
         lassign $span start strobe
         set first [expr {[measure::param $params $zero] - $cycle}]
         set planned [measure::hold_instants $first $cycle $gain $order]
-        lappend results [one $table $label $order $start $strobe $level $planned]
+        set result [one $table $label $order $start $strobe $level $planned]
+        dict set result order $order
+        dict set result gain $gain
+        lappend results $result
     }
     return $results
 }
@@ -190,4 +207,69 @@ proc line::report {results} {
         measure::figure buffer_gain $gain
     }
     measure::figure col_headroom_v $headroom
+}
+
+# -----------------------------------------------------------------------------
+# Dark lines and chain gain
+# -----------------------------------------------------------------------------
+
+# Network output of a lit line against the dark line of its mode, over the
+# column step between them. The dark line takes out the offset and what the
+# column drifts with no charge. The amplifier inverts, so the ratio is
+# negated.
+proc line::chain_gain {lit dark} {
+    variable least_step
+    set label [dict get $lit label]
+    foreach key {order gain} {
+        if {[dict get $lit $key] != [dict get $dark $key]} {
+            error "$label and [dict get $dark label] differ in $key"
+        }
+    }
+    set step [expr {[dict get $lit column] - [dict get $dark column]}]
+    if {abs($step) < $least_step} {
+        error "$label: column step of [format %.3f [expr {1e3 * $step}]] mV over its dark line, too small for a gain"
+    }
+    return [expr {([dict get $dark result] - [dict get $lit result]) / $step}]
+}
+
+# Dark result referred to the column input by the nominal gain: the column
+# step, reset minus signal, that would read the same
+proc line::dark_level {dark} {
+    expr {-[dict get $dark result] / [dict get $dark gain]}
+}
+
+proc line::report_dark {results} {
+    set count 0
+    foreach result $results {
+        set label [dict get $result label]
+        if {[string match dark_* $label]} {
+            measure::figure ${label}_uv [expr {1e6 * [dark_level $result]}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no dark line among [join [lmap result $results {dict get $result label}] {, }]"
+    }
+}
+
+# Chain gain of each named mode beside its ideal figure. It is read at the
+# network output, ahead of the buffer, so the ideal is the nominal
+# closed-loop gain.
+proc line::report_gain {results labels} {
+    set found {}
+    foreach result $results {
+        dict set found [dict get $result label] $result
+    }
+    foreach label $labels {
+        foreach name [list $label dark_$label] {
+            if {![dict exists $found $name]} {
+                error "no line $name for the chain gain"
+            }
+        }
+        set nominal [dict get $found $label gain]
+        set gain [chain_gain [dict get $found $label] [dict get $found dark_$label]]
+        measure::figure gain_$label $gain
+        measure::figure gain_nominal_$label $nominal
+        measure::figure gain_gap_${label}_pct [expr {100.0 * ($gain / $nominal - 1)}]
+    }
 }

@@ -29,12 +29,12 @@ proc near {value expected tolerance} {
 # holds 3 leaves the last hold out, holds 5 adds one in the second slot.
 # cms is the result that the network forms from what it held.
 # busy falls 100 ns after the strobe, and the column sits 0.9 V below VDDH at
-# the first reset hold and 1.1 V at the second (col_low swaps them). The
-# ADC load jumps by adc_step off its final value at the subtraction and
-# decays.
+# the first reset hold and 1.1 V at the second (col_low swaps them), so the
+# column steps 0.1 V from reset to signal, and col_drop more. The ADC load
+# jumps by adc_step off its final value at the subtraction and decays.
 proc line_table {args} {
     array set option {offset 1e-3 adc_tau 50e-9 adc_step 0.185 holds 4 vcm 0.70 col_low 0
-                      busy_from 1e-6 busy_to 7.2e-6 strobe 7.1e-6 cms -0.185
+                      col_drop 0.0 busy_from 1e-6 busy_to 7.2e-6 strobe 7.1e-6 cms -0.185
                       levels {0.40 0.45 0.62 0.60 0.58}}
     array set option $args
     set planned [measure::hold_instants 1e-6 20e-9 16 2]
@@ -59,6 +59,9 @@ proc line_table {args} {
         }
         set aout [lindex $levels $slot]
         set col [lindex $cols [expr {$t < 3.3e-6 ? 0 : 1}]]
+        if {$t >= 4.5e-6} {
+            set col [expr {$col - $option(col_drop)}]
+        }
         set x [expr {$t < $subtract ? $option(vcm) : $result}]
         set out [expr {$x + 1.0}]
         set settle [expr {min($t, $option(strobe) + 20e-9)}]
@@ -78,7 +81,7 @@ proc line_table {args} {
                 set s2 3.3
             }
         }
-        puts $channel [format "%.4e %g %g %.7f %.7f %.2f 3.3 %.6f %.7f %.3f %g %g %g 0 0 %g" \
+        puts $channel [format "%.4e %g %g %.7f %.7f %.7f 3.3 %.6f %.7f %.3f %g %g %g 0 0 %g" \
             $t $busy $sample $out $adc $col $aout $x $option(vcm) $s0 $s1 $s2 $s5]
     }
     close $channel
@@ -144,6 +147,15 @@ test line-adc-settled {the ADC load settles at the same time from above and from
     list [near $above 5.3816e-6 2e-9] [near $below 5.3816e-6 2e-9]
 } -result {1 1}
 
+test line-column {the column step is reset minus signal, read ahead of the planned holds} -body {
+    list [near [dict get [analysed] column] 0.1 1e-6] [near [dict get [analysed col_drop 0.012] column] 0.112 1e-6]
+} -result {1 1}
+
+test line-mode {each line carries its order and gain} -body {
+    set result [analysed]
+    list [dict get $result order] [dict get $result gain]
+} -result {2 16}
+
 # -----------------------------------------------------------------------------
 # Error paths
 # -----------------------------------------------------------------------------
@@ -186,6 +198,10 @@ test line-no-strobe {a line start without a strobe fails} -body {
 test line-strobe-first {a strobe before its line's start fails} -body {
     line::analyse [line_table busy_from 7.15e-6 busy_to 7.3e-6] $::params $::modes
 } -returnCodes error -match glob -result {o2g16: strobe at * before the line starts at *}
+
+test line-no-column {a table without the column line fails} -body {
+    line::analyse [dict remove [line_table] v(col)] $::params $::modes
+} -returnCodes error -match glob -result {no column v(col) in the table*}
 
 test line-modes {more lines asked for than the table holds fails} -body {
     line::analyse [line_table] $::params {{o2g16 2 16 zero2} {o4g16 4 16 zero2}}
@@ -237,5 +253,58 @@ test supply-power-missing {a log without the pixel rail's power fails} -body {
 test supply-power-garbled {a supply power that is no number fails} -body {
     line::supply_power "power_vdd_mw = nan\npower_vddh_mw = 0.25\n"
 } -returnCodes error -result {the order-8 part printed no power_vdd_mw}
+
+# -----------------------------------------------------------------------------
+# Dark lines and chain gain
+# -----------------------------------------------------------------------------
+
+# The lit line reads -185 mV over a column step 12 mV larger than its dark
+# line's, which reads +1 mV: a chain gain of 186 / 12 = 15.5, 3.125 % under
+# 16. The dark line is -1 mV / 16 = -62.5 uV at the column input.
+proc lit {args} {
+    lindex [line::analyse [line_table offset 0 col_drop 0.012 {*}$args] $::params $::modes] 0
+}
+
+proc dark {args} {
+    lindex [line::analyse [line_table offset 0 cms 0.001 levels {0.45 0.45 0.45 0.45 0.45} {*}$args] \
+        $::params {{dark_o2g16 2 16 zero2}}] 0
+}
+
+test gain-known {chain gain of a known pair} -body {
+    near [line::chain_gain [lit] [dark]] 15.5 1e-6
+} -result 1
+
+test gain-sign {a chain that does not invert reads a negative gain} -body {
+    near [line::chain_gain [lit cms 0.187] [dark]] -15.5 1e-6
+} -result 1
+
+test gain-no-step {a lit line that moves the column no more than its dark line fails} -body {
+    line::chain_gain [lit col_drop 0.0] [dark]
+} -returnCodes error -result {o2g16: column step of 0.000 mV over its dark line, too small for a gain}
+
+test gain-modes {a dark line of another gain fails} -body {
+    set other [dark]
+    dict set other gain 64
+    line::chain_gain [lit] $other
+} -returnCodes error -result {o2g16 and dark_o2g16 differ in gain}
+
+test gain-report {the chain gain prints beside the nominal gain and its gap} -body {
+    line::report_gain [list [dark] [lit]] {o2g16}
+} -match regexp -output {^gain_o2g16 = 15\.5\ngain_nominal_o2g16 = 16\ngain_gap_o2g16_pct = -3\.125\d*\n$}
+
+test gain-report-missing {a mode without its dark line fails} -body {
+    line::report_gain [list [lit]] {o2g16}
+} -returnCodes error -result {no line dark_o2g16 for the chain gain}
+
+test dark-report {the dark line alone prints, divided by its nominal gain} -body {
+    set high [dark]
+    dict set high gain 64
+    dict set high label dark_o8g64
+    line::report_dark [list [lit] [dark] $high]
+} -output "dark_o2g16_uv = -62.5\ndark_o8g64_uv = -15.625\n"
+
+test dark-report-none {results without a dark line fail} -body {
+    line::report_dark [list [lit]]
+} -returnCodes error -result {no dark line among o2g16}
 
 cleanupTests

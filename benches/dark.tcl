@@ -1,0 +1,33 @@
+# =============================================================================
+# dark.tcl: dark lines of the whole chain, for mismatch samples
+# =============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl bench.tcl]
+source [file join $root tcl line.tcl]
+
+set line::vdd $env(SIGNOFF_VDD)
+
+set folder $env(SIGNOFF_DIR)
+set decks {}
+foreach {part modes} $line::dark_parts {
+    dict set decks $part [bench::compose [file join $root benches $part.sp] $folder]
+}
+if {[catch {bench::run $decks} message]} {
+    measure::fail "dark bench: $message"
+}
+
+set results {}
+foreach {part modes} $line::dark_parts {
+    if {[catch {
+        set params [measure::read_deck [dict get $decks $part]]
+        set table [measure::read_table [file join $folder $part.txt]]
+        lappend results {*}[line::analyse $table $params $modes]
+    } message]} {
+        measure::fail "dark bench, $part: $message"
+    }
+}
+if {[catch {line::report_dark $results} message]} {
+    measure::fail "dark bench: $message"
+}
