@@ -274,9 +274,10 @@ test gain-known {chain gain of a known pair} -body {
     near [line::chain_gain [lit] [dark]] 15.5 1e-6
 } -result 1
 
-test gain-sign {a chain that does not invert reads a negative gain} -body {
-    near [line::chain_gain [lit cms 0.187] [dark]] -15.5 1e-6
-} -result 1
+test gain-sign {a chain that does not invert reads a negative gain, as does a column step of the other sign} -body {
+    list [near [line::chain_gain [lit cms 0.187] [dark]] -15.5 1e-6] \
+        [near [line::chain_gain [lit col_drop -0.012] [dark]] -15.5 1e-6]
+} -result {1 1}
 
 test gain-no-step {a lit line that moves the column no more than its dark line fails} -body {
     line::chain_gain [lit col_drop 0.0] [dark]
@@ -296,11 +297,13 @@ test gain-report-missing {a mode without its dark line fails} -body {
     line::report_gain [list [lit]] {o2g16}
 } -returnCodes error -result {no line dark_o2g16 for the chain gain}
 
-test dark-report {the dark line alone prints, divided by its nominal gain} -body {
+test dark-report {only the dark lines print, each divided by its nominal gain} -body {
     set high [dark]
     dict set high gain 64
     dict set high label dark_o8g64
-    line::report_dark [list [lit] [dark] $high]
+    set first [dark]
+    dict set first label first_dark_o2g16
+    line::report_dark [list [lit] $first [dark] $high]
 } -output "dark_o2g16_uv = -62.5\ndark_o8g64_uv = -15.625\n"
 
 test dark-report-none {results without a dark line fail} -body {
