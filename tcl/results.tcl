@@ -10,7 +10,7 @@ cd $root
 
 # Benches that simulate col_amp, which both configurations take from its
 # extracted layout; every other block is simulated from its schematic
-set extracted_benches {gain settle stability line linearity noise clamp}
+set extracted_benches {gain settle stability line dark linearity noise clamp}
 
 # Benches whose figures come from no netlist
 set other_sources {
