@@ -1,5 +1,5 @@
 # =============================================================================
-# dark.tcl: dark lines of the whole chain, for mismatch samples
+# dark.tcl: dark line of the whole chain, for mismatch samples
 # =============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -11,7 +11,7 @@ set line::vdd $env(SIGNOFF_VDD)
 
 set folder $env(SIGNOFF_DIR)
 set decks {}
-foreach {part modes} $line::dark_parts {
+foreach {part modes} $line::sampled_dark_parts {
     dict set decks $part [bench::compose [file join $root benches $part.sp] $folder]
 }
 if {[catch {bench::run $decks} message]} {
@@ -19,7 +19,7 @@ if {[catch {bench::run $decks} message]} {
 }
 
 set results {}
-foreach {part modes} $line::dark_parts {
+foreach {part modes} $line::sampled_dark_parts {
     if {[catch {
         set params [measure::read_deck [dict get $decks $part]]
         set table [measure::read_table [file join $folder $part.txt]]

@@ -36,6 +36,11 @@ namespace eval line {
         line_dark_o2g16 {{first_dark_o2g16 2 16 zero1} {dark_o2g16 2 16 zero2}}
     }
 
+    # the dark line that the mismatch samples repeat: the main mode's
+    variable sampled_dark_parts {
+        line_dark_o8g64 {{dark_o8g64 8 64 zero}}
+    }
+
     # least column step a chain gain is read from; a lit line moves COL by
     # about 3 mV at gain 64
     variable least_step 0.5e-3
