@@ -18,15 +18,8 @@ if {[catch {bench::run $decks} message]} {
     measure::fail "dark bench: $message"
 }
 
-set results {}
-foreach {part modes} $line::sampled_dark_parts {
-    if {[catch {
-        set params [measure::read_deck [dict get $decks $part]]
-        set table [measure::read_table [file join $folder $part.txt]]
-        lappend results {*}[line::analyse $table $params $modes]
-    } message]} {
-        measure::fail "dark bench, $part: $message"
-    }
+if {[catch {line::analyse_parts $decks $folder $line::sampled_dark_parts} results]} {
+    measure::fail "dark bench, $results"
 }
 if {[catch {line::report_dark $results} message]} {
     measure::fail "dark bench: $message"

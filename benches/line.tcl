@@ -34,15 +34,8 @@ if {[catch {bench::run $decks} logs]} {
     measure::fail "line bench: $logs"
 }
 
-set figures {}
-foreach {part modes} $parts {
-    if {[catch {
-        set params [measure::read_deck [dict get $decks $part]]
-        set table [measure::read_table [file join $folder $part.txt]]
-        lappend figures {*}[line::analyse $table $params $modes]
-    } message]} {
-        measure::fail "line bench, $part: $message"
-    }
+if {[catch {line::analyse_parts $decks $folder $parts} figures]} {
+    measure::fail "line bench, $figures"
 }
 if {[catch {line::power [dict get $logs line_o8g64]} power]
         || [catch {line::supply_power [dict get $logs line_o8g64]} supplies]} {

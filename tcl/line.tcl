@@ -170,6 +170,22 @@ proc line::analyse {table params {modes {}}} {
     return $results
 }
 
+# Lines of every part that a bench ran: parts are deck name and modes, decks
+# the composed deck of each, and each part's table lies in folder
+proc line::analyse_parts {decks folder parts} {
+    set results {}
+    foreach {part modes} $parts {
+        if {[catch {
+            set params [measure::read_deck [dict get $decks $part]]
+            set table [measure::read_table [file join $folder $part.txt]]
+            lappend results {*}[analyse $table $params $modes]
+        } message]} {
+            error "$part: $message"
+        }
+    }
+    return $results
+}
+
 # Power figure that the order-8 part prints in its log
 proc line::power {log} {
     if {![regexp -line {^power_mw\s*=\s*(\S+)\s*$} $log -> power] || ![measure::finite $power]} {

@@ -310,4 +310,10 @@ test dark-report-none {results without a dark line fail} -body {
     line::report_dark [list [lit]]
 } -returnCodes error -result {no dark line among o2g16}
 
+test line-parts-missing {a part whose table is missing fails with the part's name} -body {
+    set folder [makeDirectory parts_none]
+    set deck [makeFile ".param cycle = 20n\n" parts_deck.sp $folder]
+    line::analyse_parts [dict create line_x $deck] $folder {line_x {{o8g64 8 64 zero}}}
+} -returnCodes error -match glob -result {line_x: *}
+
 cleanupTests
