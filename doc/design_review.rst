@@ -8,7 +8,7 @@ divshare design review
 The plan was reviewed before design work by breaking it with concrete cases. The table below
 holds each failing case, its severity, the fix that went into the plan or the design, and the
 bench that covers it. The figures are from the schematic netlists in the sign-off run named in
-section 4, at tt and at the worst corner of that run.
+section 5, at tt and at the worst corner of that run.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ section 4, at tt and at the worst corner of that run.
        at a rail.
      - medium
      - noiseless DC paths of 1 TOhm hold the transient operating point
-     - noise bench, op_error_mv: 0.02 mV at tt, under 0.05 mV at four corners; at ff_hot no operating point was found. In the run of section 4 every corner has one, within 2.4 mV of the transient level
+     - noise bench, op_error_mv: 0.02 mV at tt, under 0.05 mV at four corners; at ff_hot no operating point was found. In the CI run of commit 2515a13 every corner has one, within 2.4 mV of the transient level
    * - R7
      - A pixel that overflows during the reset samples reads black.
      - medium
@@ -95,7 +95,7 @@ Five further faults were suspected but not shown. Each has its printed figure.
      - shown: 73.6 dB at tt but 63.6 dB at ss_hot, which leaves gain64 at 4.52 %; mended, see R13 in section 3
    * - pixel_sf 1/f noise at small W x L
      - noise bench, pixel_uv
-     - not shown: 20 uV at tt, 25 uV at ss_hot, inside its 35 uV budget; it is the largest device once VREF is held (18.8 uV at tt in the run of section 4)
+     - not shown: 20 uV at tt, 25 uV at ss_hot, inside its 35 uV budget; it is the largest device once VREF is held (18.8 uV at tt in the CI run of commit 2515a13)
    * - level-shifter contention at ss_cold with VDDH at 3.6 V
      - seq_smoke bench, ls_cold_flips and ls_high_fall_ns
      - not shown: the shifter flips at ss_cold with VDDH at 3.6 V down to VDD 0.85 V (fall 0.88 ns); run outside CI by signoff sim of seq_smoke
@@ -143,7 +143,7 @@ checked against the built chain.
 
 The first chain was read again as at a design review, with its schematic netlists, benches,
 waveforms and a whole CI run. The table below holds each finding, the fix that went into the
-design or the benches, and the figure of the CI run named in section 4. col_amp is simulated
+design or the benches, and the figure of the CI run named in section 5. col_amp is simulated
 from its extracted layout in that run, every other block from its schematic.
 
 .. list-table::
@@ -255,13 +255,132 @@ Two further cases from R7 and from the reading of the line bench are covered as 
      - a sample below 0.20 V or within 0.15 V of VDD fails the line
      - tests/test_line.tcl cases line-dead-amplifier and line-railed-amplifier
 
-4. Run
+4. Review of the corners, the drawn core, the model and the logic
+=================================================================
+
+The chain of commit 57fcfcc was read again as at a design review, and the plan's section on
+noise, the drawn network and the new modes was reviewed before any of it was built. The table
+below holds the findings taken up in this step, with the fix and the figure of the CI run named
+in section 5. col_amp is simulated from its extracted layout in that run, every other block
+from its schematic. Noise figures are estimates from .noise weighted by the CMS transfer
+function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, figure
+   * - R21
+     - The sequencer bench never judges the output clamp's window, so a clamp released 20
+       cycles ahead of the last reset hold leaves it at 0 failures.
+     - medium
+     - the bench's plan holds the clamp window (from the first reset sample to one cycle after
+       the track switch opens on the last reset slot) at every order and gain, and the judge
+       compares it like every other switch
+     - seq bench: 0 failures unpatched; planted fault clamp_release_early (release 10 cycles
+       before the last reset hold) caught by row sequencer_bench with 6 failures, against 0
+       with the judge before this change
+   * - R22
+     - No figure gives the chain's black level or its column-to-column spread.
+     - medium
+     - dark lines, in which the pixel transfers no charge, at order 8 gain 64 and order 2 gain
+       16, run by the line bench at every corner and referred to the column input by the
+       nominal gain; the dark bench repeats the order-8 one over eight mismatch samples, and
+       row column_fpn_o8g64 holds its sigma to 20 uV
+     - line bench, dark_o8g64_uv -8.5 uV (ff_cold) to 73 uV (ss_hot) at four corners and
+       1427 uV at tt, where the bench's sense node drifts through the line (failure list);
+       dark_o2g16_uv -46 to 233 uV; column_fpn_o8g64 3.45 uV sigma over eight samples
+   * - R23
+     - The chain's gain inside a real line is never measured.
+     - medium
+     - the line bench prints the chain gain of each mode, the lit line less the dark line at
+       the network output over the column step between them, beside the nominal gain; row
+       chain_gain16 holds the gain-16 figure within 2 % of 16
+     - gain_o8g64 62.98 and gain_o2g16 15.85 at tt against the gain bench's 63.04 and
+       15.93; chain_gain16 worst -1.68 % (ss_hot); the gain-64 gap reaches -3.08 %
+       (ff_hot), inside the 4 % of row gain64
+   * - R24
+     - The model's held levels sit 84 mV below the transistors', because the model does not
+       carry the column's settling after the autozero release.
+     - medium
+     - the pixel model carries it, dCOL exp(-(t - t_az) / tau_c), with dCOL and tau_c fitted
+       by the model bench to the transistor line at the same corner
+     - model bench at tt: held levels within 2.57 mV with nothing subtracted (26.9 mV with a
+       static column), model_agreement 1.42 mV
+   * - R25
+     - Noise at gain 64 and order 8 of 38.8 uV at tt and 46.8 uV at ss_hot against the 30 uV
+       stretch row.
+     - high (stretch row)
+     - area for the input pair (66/0.44 um), the top mirror (18/0.75 um) and the column
+       source (4/4 um, a lower gm at its 5 uA), a shorter and wider pixel follower within
+       4 um^2 (8/0.5 um), a wider row select (4/0.45 um), sense-node reset at 0.85 V; the
+       attempts are in the failure list
+     - noise bench: 22.6 uV at tt, 20.0 to 26.7 uV over the corners (worst ff_hot); the
+       stretch row is met at every corner. The budget by device at tt and ss_hot is in the
+       datasheet
+   * - R26
+     - Thin margins at the worst corner: power, main-loop phase margin, booster speed ratio,
+       line time, settle16 and settle64.
+     - low
+     - kept in view while the pair grew; the datasheet's specification table prints every
+       row's margin in per cent
+     - power 0.431 mW (4.3 %), phase margin 62.0 deg (3.3 %, nMOS booster in autozero at
+       ff_cold), booster ratio 1.17 (17.2 %), line 27.16 us (9.5 %), settle16 358 ns
+       (10.5 %), settle64 1327 ns (11.5 %)
+   * - R27
+     - The model carries kT/C only, so its records cannot show what the averaging buys.
+     - low
+     - not taken up in this step; the noise at each order exists as the .noise estimate only
+     - open
+   * - N1
+     - out_buffer powered only from the subtraction on would move the held reset mean by 2 to
+       3 mV through the shield.
+     - high
+     - out_buffer stays powered through the line
+     - power 0.431 mW at tt; the dark lines above show the chain's black level
+   * - N2
+     - The noise targets were set at tt, while the stretch row is judged at its worst corner.
+     - medium
+     - the budget by device is printed at every corner and given at tt and ss_hot
+     - noise bench; worst corner ff_hot
+   * - N3
+     - A longer column source needs about 0.7 V at 3.0 V, so COL must stay at or below 2.3 V.
+     - medium
+     - sense-node reset at 0.85 V, bias_tree's replica HS2 at the column source's 4/4 um; the
+       noise bench prints the column source's Vds - Vdsat margin and COL
+     - noise bench: COL 1.98 to 2.09 V, the column source's least margin 71 mV
+       (ss_hot); line bench headroom during the reset samples at least 1.01 V (ss_cold)
+
+Two one-line slips of the measurement code passed every test and are now caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by, figure
+   * - The line reader compares the ADC load with its final value signed, so a load that
+       settles from below counts as settled.
+     - a test with a load settling from above and one settling from below
+     - tests/test_line.tcl case line-adc-settled: both must settle at 5.3816 us; the signed
+       comparison reads 5.04 us and fails it
+   * - The sequencer judge skips the transparent switch s8.
+     - a case log in which s8 closes during the transfer, where the plan has it open
+     - tests/test_seq.tcl case case-s8-closed: one failure, naming s8's window of 160 to 190
+       cycles; a judge without s8 fails it
+
+5. Run
 ======
 
-The figures of section 3 come from the CI run (.ci/run on a clean clone with an empty HOME,
-eight cores) of commit 2515a13, which simulated col_amp from its extracted layout and the other
-blocks from their schematics. It passed 212 checks with none failed, took 24.8 minutes (the
-longest bench run, the line bench at ss_cold, 4.8 minutes), and
-ended SIGNOFF PASS for signoff/col_amp.toml and SIGNOFF OPEN for signoff/divshare.toml. The
-figures of sections 1 and 2 come from the CI run of commit 5bf9888, on the schematic netlists
-before that work. The crossing runs are in the crossing document.
+The figures of section 4 come from the CI run (.ci/run on a clean clone with an empty HOME,
+eight cores) of commit c40a748, which simulated col_amp from its extracted layout and the other
+blocks from their schematics. It passed 402 checks with none failed, took 27.0 minutes, and
+ended SIGNOFF PASS for signoff/col_amp.toml and signoff/divshare.toml. The figures of section 3
+come from the CI run of commit 2515a13, and those of sections 1 and 2 from the CI run of commit
+5bf9888, on the schematic netlists before that work. The crossing runs are in the crossing
+document and were not repeated for the design of section 4.

@@ -400,6 +400,12 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        machine that signoff already loads with four jobs
      - one overflow deck with one overflowing line at each gain; the normal reading with the
        clamp in place is shown by the other lines of the bench
+   * - CI took 1780 s of its 30-minute aim on eight cores (commit 3b97dc5), with line bench runs
+       of up to 463 s (ss_cold)
+     - the dark lines added two ngspice to every line bench, and the column fixed-pattern rows
+       ran both dark decks in each of their eight mismatch samples
+     - the mismatch samples run the order-8 gain-64 dark line alone; the gain-16 dark line
+       stays in the line bench at every corner
 
 10. Real-number model
 =====================
@@ -507,4 +513,12 @@ otherwise. The figures are estimates from .noise weighted by the CMS transfer fu
        scratch failed over to a transient one
      - nodesets at the servo's targets for every amplifier state; the same case then reads
        104.7 deg, and tt is unchanged
-
+   * - the order-8 dark line reads 1427 uV at the column input at tt, against 6 to 16 uV in the
+       eight mismatch samples at tt and -8.5 to 73 uV at the other corners (CI run of commit
+       c40a748)
+     - the bench's floating sense node falls by 0.16 mV/us through the line after the reset
+       switch releases it, also with the transient tolerance tightened sevenfold, and COL
+       follows by 2.3 mV over the line; an operating point of the pixel at the same levels
+       draws 0.14 fA from the sense node and the column source's held gate moves by 0.1 mV,
+       so no device has been found that carries the current
+     - open; the chain gain takes the dark line off the lit one, so its figure is not moved

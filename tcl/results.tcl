@@ -85,19 +85,30 @@ proc results::table {config path all_extracted} {
 }
 
 # Margin of the worst figure to its limit, in per cent of the limit: positive
-# while the row holds. A limit of 0 or a row with no figure has none.
+# while the row holds. A row limited on both sides takes the nearer bound. A
+# bound of 0 or a row with no figure has none.
 proc results::margin {limit worst} {
-    if {![regexp {^at (most|least) (\S+)$} $limit -> side bound] || ![string is double -strict $bound]} {
-        error "limit '$limit' is neither 'at most N' nor 'at least N'"
+    set bounds {}
+    foreach part [split $limit ,] {
+        if {![regexp {^\s*at (most|least) (\S+)\s*$} $part -> side bound] || ![string is double -strict $bound]} {
+            error "limit '$limit' is not made of 'at most N' and 'at least N'"
+        }
+        lappend bounds $side $bound
     }
-    if {$worst eq "" || $bound == 0} {
+    if {$worst eq ""} {
         return ""
     }
     if {![string is double -strict $worst]} {
         error "worst figure '$worst' is not a number"
     }
-    set margin [expr {100.0 * ($side eq "most" ? $bound - $worst : $worst - $bound) / abs($bound)}]
-    return [format %.1f $margin]
+    set margins {}
+    foreach {side bound} $bounds {
+        if {$bound == 0} {
+            return ""
+        }
+        lappend margins [expr {100.0 * ($side eq "most" ? $bound - $worst : $worst - $bound) / abs($bound)}]
+    }
+    return [format %.1f [tcl::mathfunc::min {*}$margins]]
 }
 
 # The same table as an RST list-table for the datasheet, without the least

@@ -56,6 +56,11 @@ test results-margin-least {a figure over its lower limit has a positive margin, 
     list [results::margin "at least 60" 64.8] [results::margin "at least 100" 50]
 } -result {8.0 -50.0}
 
+test results-margin-both {a row limited on both sides takes the nearer bound, from either side} -body {
+    list [results::margin "at least -2, at most 2" -1.68] [results::margin "at least -2, at most 2" 1.68] \
+        [results::margin "at least -2, at most 2" 2.5]
+} -result {16.0 16.0 -25.0}
+
 test results-margin-none {a limit of 0 or a row not run has no margin} -body {
     list [results::margin "at most 0" 0] [results::margin "at most 2" ""]
 } -result {{} {}}
