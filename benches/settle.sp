@@ -33,7 +33,7 @@ Rref64  iref64 0 10Meg
 xbias64 iref64 vdd vddh 0 vbn64 vbnc64 vbp64 vbpc64 vbp_col64 vbpc_col64 vbp_buf64 vbpc_buf64 vref64 voref64 vcm64 bias_tree
 
 * -----------------------------------------------------------------------------
-* Controls, 1 ns edges through 1 kOhm
+* Controls, 1 ns edges through 1 kOhm, static levels of both rails
 * -----------------------------------------------------------------------------
 
 Vaz    az_s  0 PWL(0 {vdd} {taz} {vdd} {taz+1n} 0)
@@ -42,6 +42,8 @@ Vhigh  high_s 0 {vdd}
 Rhigh  high_s high 1k
 Vlow   low_s 0 0
 Rlow   low_s low 1k
+Vhighh highh_s 0 {vddh}
+Rhighh highh_s highh 1k
 
 * -----------------------------------------------------------------------------
 * Input steps with a 1 ns edge through 50 Ohm onto the 2 pF line. The row
@@ -58,16 +60,35 @@ Rcol64 c64_s col64 50
 Xline64 col64 0 cparasitic c=2p
 
 * -----------------------------------------------------------------------------
-* Amplifiers, each loaded by a 1 pF holder and the share bus
+* Amplifiers, each loaded as the chain loads it in the first reset sample:
+* the output clamp with CLAMP low, the CMS network with its track switch,
+* the first holder's switch and the output reset closed, the output buffer,
+* and the ADC's sampling switch open. The network's gates are held at the
+* level shifters' static levels, so that no latch enters the operating point.
 * -----------------------------------------------------------------------------
 
-xamp16 vdd 0 col16 out16 vref16 voref16 vbp16 vbpc16 vbnc16 vbn16 az low col_amp
-Xhold16 out16 0 cap_cmim w=25.8u l=25.8u
-Xbus16 out16 0 cparasitic c=0.3p
+xamp16   vdd 0 col16 out16 vref16 voref16 vbp16 vbpc16 vbnc16 vbn16 az low col_amp
+xclamp16 out16 vcm16 vbn16 low vdd 0 out_clamp
+xcms16   out16 x16 vcm16 0 buf16 highh highh low low low low low highh low low cms_net
+xbuf16   x16 buf16 vddh 0 vbp_buf16 vbpc_buf16 out_buffer
+xmadcn16 buf16 low adc16 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xmadcp16 buf16 highh adc16 vddh sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+xcadc16  adc16 0 cap_cmim w=25.8u l=25.8u
 
-xamp64 vdd 0 col64 out64 vref64 voref64 vbp64 vbpc64 vbnc64 vbn64 az high col_amp
-Xhold64 out64 0 cap_cmim w=25.8u l=25.8u
-Xbus64 out64 0 cparasitic c=0.3p
+xamp64   vdd 0 col64 out64 vref64 voref64 vbp64 vbpc64 vbnc64 vbn64 az high col_amp
+xclamp64 out64 vcm64 vbn64 low vdd 0 out_clamp
+xcms64   out64 x64 vcm64 0 buf64 highh highh low low low low low highh low low cms_net
+xbuf64   x64 buf64 vddh 0 vbp_buf64 vbpc_buf64 out_buffer
+xmadcn64 buf64 low adc64 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xmadcp64 buf64 highh adc64 vddh sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+xcadc64  adc64 0 cap_cmim w=25.8u l=25.8u
+
+* The open holders and the ADC's sampling capacitor float behind their
+* switches, as in a line. They start at a reset sample's level and at the
+* buffer's output level; left to the operating point alone they stopped
+* every gmin and source step.
+.ic v(xcms16.n2)=0.45 v(xcms16.n3)=0.45 v(xcms16.n4)=0.45 v(xcms16.n5)=0.45 v(adc16)=1.75
+.ic v(xcms64.n2)=0.45 v(xcms64.n3)=0.45 v(xcms64.n4)=0.45 v(xcms64.n5)=0.45 v(adc64)=1.75
 
 .save v(out16) v(out64)
 
