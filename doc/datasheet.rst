@@ -25,7 +25,8 @@ does not reach the column either. In the reset phase a clamp limits the amplifie
 259.9 to 299.2 mV above VOREF over the five corners (clamp bench, the CI run of commit 88f4516, schematic),
 so that a pixel that overflows during the reset samples reads as a large signal and not
 black. The clamp is a loop of its own, compensated by a Miller capacitor with a nulling
-resistor.
+resistor. A transmission gate takes that network off the amplifier output while CLAMP is low,
+so the amplify phase does not carry its 150 fF.
 
 The block diagram below shows the chain and the sequencer that times it.
 

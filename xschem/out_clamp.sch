@@ -107,7 +107,7 @@ C {lab_pin.sym} 220 1630 0 1 {name=l58 lab=VSS}
 T {sinks 60 uA, the most the amplifier can source, at 0.65 V of gate at ss_cold; leaks about 20 nA at ff_hot, and a longer L leaks more} 260 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 1600 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l59 lab=gz}
-C {lab_pin.sym} 620 1630 0 1 {name=l60 lab=OUT}
+C {lab_pin.sym} 620 1630 0 1 {name=l60 lab=oc}
 T {Miller capacitor, about 150 fF: with 1.3 pF on OUT the sink's 3 uA output pole sits near 9 MHz, so the loop must cross over near 10 MHz; 25 fF crossed at 16 to 71 MHz with 11 to 19 deg} 680 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1460 1600 0 0 {name=RZ w=0.5u l=120u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 1570 0 1 {name=l77 lab=G}
@@ -119,25 +119,37 @@ C {lab_pin.sym} 1060 1600 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1060 1570 0 1 {name=l63 lab=G}
 C {lab_pin.sym} 1060 1630 0 1 {name=l64 lab=VSS}
 T {holds MK off while CLAMP is low} 1100 1540 0 0 0.2 0.2 {}
-T {enable} 40 1800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1900 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1900 0 0 {name=l65 lab=CLAMP}
-C {lab_pin.sym} 220 1900 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 220 1870 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 220 1930 0 1 {name=l68 lab=clamp_b}
-T {inverter} 260 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1900 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 1900 0 0 {name=l69 lab=CLAMP}
-C {lab_pin.sym} 640 1900 0 1 {name=l70 lab=VSS}
-C {lab_pin.sym} 640 1870 0 1 {name=l71 lab=clamp_b}
-C {lab_pin.sym} 640 1930 0 1 {name=l72 lab=VSS}
-T {inverter} 680 1840 0 0 0.2 0.2 {}
-T {wire loads} 40 2100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 2200 0 0 {name=PO model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 2170 0 1 {name=l73 lab=OUT}
-C {lab_pin.sym} 200 2230 0 1 {name=l74 lab=VSS}
-T {tap on the amplifier output} 260 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 2200 0 0 {name=PG model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 620 2170 0 1 {name=l75 lab=G}
-C {lab_pin.sym} 620 2230 0 1 {name=l76 lab=VSS}
-T {sink gate} 680 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1800 0 0 {name=l79 lab=CLAMP}
+C {lab_pin.sym} 220 1800 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 220 1770 0 1 {name=l81 lab=OUT}
+C {lab_pin.sym} 220 1830 0 1 {name=l82 lab=oc}
+T {Miller switch, nMOS side: opens with CLAMP low, so that the 150 fF network does not load OUT in the amplify phase} 260 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1800 0 0 {name=MSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1800 0 0 {name=l83 lab=clamp_b}
+C {lab_pin.sym} 1060 1800 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 1060 1770 0 1 {name=l85 lab=OUT}
+C {lab_pin.sym} 1060 1830 0 1 {name=l86 lab=oc}
+T {pMOS side, for OUT near the clamp level; a few kOhm in series with RZ} 1100 1740 0 0 0.2 0.2 {}
+T {enable} 40 2000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 2100 0 0 {name=l65 lab=CLAMP}
+C {lab_pin.sym} 220 2100 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 220 2070 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 220 2130 0 1 {name=l68 lab=clamp_b}
+T {inverter} 260 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2100 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 2100 0 0 {name=l69 lab=CLAMP}
+C {lab_pin.sym} 640 2100 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 640 2070 0 1 {name=l71 lab=clamp_b}
+C {lab_pin.sym} 640 2130 0 1 {name=l72 lab=VSS}
+T {inverter} 680 2040 0 0 0.2 0.2 {}
+T {wire loads} 40 2300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 200 2400 0 0 {name=PO model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 200 2370 0 1 {name=l73 lab=OUT}
+C {lab_pin.sym} 200 2430 0 1 {name=l74 lab=VSS}
+T {tap on the amplifier output} 260 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 620 2400 0 0 {name=PG model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l75 lab=G}
+C {lab_pin.sym} 620 2430 0 1 {name=l76 lab=VSS}
+T {sink gate} 680 2340 0 0 0.2 0.2 {}
