@@ -374,13 +374,33 @@ Two one-line slips of the measurement code passed every test and are now caught.
      - tests/test_seq.tcl case case-s8-closed: one failure, naming s8's window of 160 to 190
        cycles; a judge without s8 fails it
 
+Two faults were found after that run, in the amplifier's load and in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by, figure
+   * - With CLAMP low the clamp's 150 fF Miller network loads AOUT: settle16 402.9 ns at
+       ss_hot under the chain's own load.
+     - a transmission gate opens it with CLAMP low
+     - settle bench, chain's load: settle16 371 ns, settle64 1176 ns (ss_hot)
+   * - The datasheet gives the bench's drifting tt dark lines as the chain's black level and
+       never says that its power omits the sequencer.
+     - tt cells marked as the bench's; power section names the shared sequencer
+     - datasheet sections 5.2 and 5.4
+
 5. Run
 ======
 
 The figures of section 4 come from the CI run (.ci/run on a clean clone with an empty HOME,
 eight cores) of commit c40a748, which simulated col_amp from its extracted layout and the other
 blocks from their schematics. It passed 402 checks with none failed, took 27.0 minutes, and
-ended SIGNOFF PASS for signoff/col_amp.toml and signoff/divshare.toml. The figures of section 3
+ended SIGNOFF PASS for signoff/col_amp.toml and signoff/divshare.toml. The figures of the two
+faults found after it come from the CI run of commit fb96a1b, which passed 403 checks with
+none failed. The figures of section 3
 come from the CI run of commit 2515a13, and those of sections 1 and 2 from the CI run of commit
 5bf9888, on the schematic netlists before that work. The crossing runs are in the crossing
 document and were not repeated for the design of section 4.

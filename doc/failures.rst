@@ -286,6 +286,15 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        the light-load crossover toward the sa and da poles
      - 150 fF with 60 kOhm, as in the phase-margin row above (100 fF with 60 kOhm gave
        49.0 deg at tt and was not run at the other corners)
+   * - settle16 read 402.9 ns at ss_hot against 400 ns once the settle bench loaded the
+       amplifier as the chain does in its first reset sample (210 to 299 ns at the other
+       corners, settle64 1300 ns at ss_hot; commit 89f9b8a, col_amp extracted)
+     - the Miller capacitor and its nulling resistor stayed on the amplifier output with
+       CLAMP low, their far side at VSS through MGD, and added about 150 fF to every amplify
+       phase. The bench's 1 pF and 0.3 pF had left the clamp and the network's switches out
+     - a transmission gate (nMOS 1/0.13 um on CLAMP, pMOS 2/0.13 um on its inverse) between
+       OUT and the capacitor: settle16 371 ns and settle64 1176 ns at ss_hot, clamp loop
+       49.8 deg at worst (ff_hot)
 
 6. col_amp layout
 =================
@@ -350,6 +359,18 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        floor agrees with itself
      - a sample below 0.20 V or within 0.15 V of VDD fails the line; a first bound at the 0.30 V
        floor stopped the ss_hot line at a 0.296 V reset sample which the CMS error judges
+   * - with the chain's load on each amplifier the settle bench found no operating point and
+       fell over to a transient one, at ss_hot with the holders left floating and at tt,
+       ss_cold and ff_cold with the ADC capacitor left floating
+     - the open holders C2 to C5 and the ADC's sampling capacitor float behind off switches
+     - the deck states their starting levels with .ic, 0.45 V for the holders and 1.75 V,
+       the buffer's output level, for the ADC capacitor
+   * - in the CI run of commit fb96a1b the cms bench's decks at tt, ss_cold, ff_cold and in
+       every mismatch sample, the line decks at tt and the model bench's transistor decks at
+       tt start from a transient operating point after failed gmin and source stepping
+     - not traced; the other benches' logs show no such fall-back
+     - open; the figures of those decks meet their rows, and the tt dark line above is the one
+       known to move with it
 
 
 8. Stability bench
@@ -513,12 +534,15 @@ otherwise. The figures are estimates from .noise weighted by the CMS transfer fu
        scratch failed over to a transient one
      - nodesets at the servo's targets for every amplifier state; the same case then reads
        104.7 deg, and tt is unchanged
-   * - the order-8 dark line reads 1427 uV at the column input at tt, against 6 to 16 uV in the
-       eight mismatch samples at tt and -8.5 to 73 uV at the other corners (CI run of commit
-       c40a748)
-     - the bench's floating sense node falls by 0.16 mV/us through the line after the reset
-       switch releases it, also with the transient tolerance tightened sevenfold, and COL
-       follows by 2.3 mV over the line; an operating point of the pixel at the same levels
-       draws 0.14 fA from the sense node and the column source's held gate moves by 0.1 mV,
-       so no device has been found that carries the current
-     - open; the chain gain takes the dark line off the lit one, so its figure is not moved
+   * - the order-8 dark line reads 1430 uV at the column input at tt, against 3.6 to 13.7 uV in
+       the eight mismatch samples at tt and -8.6 to 74 uV at the other corners (CI run of
+       commit fb96a1b; 1427 uV in that of commit c40a748), and the datasheet gave the tt
+       figures as the chain's black level
+     - the bench's floating sense node falls by 0.16 mV/us through the line, and no device of
+       the chain draws that current (0.14 fA at the same levels). In the run of commit
+       fb96a1b every line deck at tt logs failed gmin and source stepping and a transient
+       operating point, and no deck at another corner or in a mismatch sample does. After
+       such a fall-back ngspice keeps about gmin on floating nodes, which would draw such a
+       current; no run here has tested that
+     - open in the line bench. The datasheet marks the tt cells as the bench's and not the
+       chain's; the chain gain takes the dark line off the lit one, so its figure is not moved
