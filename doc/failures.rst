@@ -427,6 +427,13 @@ marked open where no fix has landed. Figures are from schematic simulations at t
        ran both dark decks in each of their eight mismatch samples
      - the mismatch samples run the order-8 gain-64 dark line alone; the gain-16 dark line
        stays in the line bench at every corner
+   * - CI took 1866 s of its 30-minute aim on eight cores (commit fb96a1b), against 1618 s for
+       commit c40a748, with line bench runs of 363 to 437 s
+     - the settle bench now carries the chain's load on each amplifier, so its run at ss_hot
+       takes about 51 s alone against 30 s, at five corners and again in the tail_half_width
+       fault. A line bench alone at tt took 262 s with the switched clamp and 270 s without
+       it, so the rest is the spread between whole runs
+     - open
 
 10. Real-number model
 =====================
